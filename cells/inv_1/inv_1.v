@@ -1,0 +1,8 @@
+// inv_1: Y = !A
+`timescale 1ns / 1ps
+module inv_1 (input A, output Y);
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.05, 0.05);
+  endspecify
+endmodule

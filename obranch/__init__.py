@@ -1,0 +1,1 @@
+"""obranch: graded full-custom layout labs on SKY130 (branch-based logic)."""

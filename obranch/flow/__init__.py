@@ -1,0 +1,1 @@
+"""One small module per tool; each returns a structured result (see common.Check)."""

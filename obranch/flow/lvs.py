@@ -1,0 +1,56 @@
+"""netgen LVS of Magic's extracted netlist against the hand-written CDL schematic."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from .common import NETGEN_SETUP, Check, Finding, ToolError, run, timed
+
+
+@timed
+def lvs(layout_spice: Path, schematic: Path, top: str, work: Path, name: str = "lvs",
+        physical: bool = False) -> Check:
+    """Pass only on a unique match with equal pin lists (netgen exits 0 either way).
+
+    A cell without devices (physical) has nothing to match: it passes on equal pin lists alone,
+    with both netlists empty, which netgen reports as 'no elements ... Not checked'."""
+    report = work / "lvs.out"
+    cmd = ["netgen", "-batch", "lvs", f"{layout_spice.resolve()} {top}", f"{schematic.resolve()} {top}",
+           str(NETGEN_SETUP), str(report), "-json"]
+    try:
+        run(cmd, work, work / "netgen.log")
+    except ToolError as e:
+        return Check(name, False, str(e))
+    text = report.read_text() if report.exists() else ""
+    findings = []
+    unique = "Circuits match uniquely." in text
+    if physical and "has no elements" in text:
+        unique = True
+    pins_ok = "Cell pin lists are equivalent." in text
+    if not unique:
+        if "Netlists do not match" in text or "do not match" in text:
+            findings.append(Finding("lvs.netlist", "the layout's netlist differs from the schematic"))
+        else:
+            findings.append(Finding("lvs.match", "netgen did not report a unique match"))
+    if not pins_ok:
+        findings.append(Finding("lvs.pins", "the cell's pins differ from the schematic's "
+                                            "(a pin missing, unconnected or merged)"))
+    summary = _summary(work / "lvs.json")
+    if summary:
+        findings.append(Finding("lvs.summary", summary))
+    ok = unique and pins_ok
+    detail = "unique match, pins equal" if ok else "; ".join(f.text for f in findings)
+    return Check(name, ok, detail, findings, str(report))
+
+
+def _summary(js: Path) -> str:
+    """Device and net counts per side from netgen's json, to tell the student what differs."""
+    try:
+        data = json.loads(js.read_text())
+    except (OSError, ValueError):
+        return ""
+    for circuit in data if isinstance(data, list) else []:
+        dev, nets = circuit.get("devices"), circuit.get("nets")
+        if dev and nets and (dev[0] != dev[1] or nets[0] != nets[1]):
+            return f"layout has {nets[0]} nets and schematic {nets[1]}; devices {dev[0]} vs {dev[1]}"
+    return ""

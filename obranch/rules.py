@@ -169,6 +169,7 @@ GATE_PITCH = Dim(POLY_WIDTH + 2 * LICON_GATE_SPACE + LICON_SIZE, "licon.11", "co
 TAP_INSET = Dim(NWELL_ENC_NTAP, "difftap.10", "gap between a tap strip's end and the cell side")
 CONTACT_PITCH = Dim(MCON_SIZE + MCON_SPACE, "ct.2", "pitch of a row of licon+mcon stacks")
 TAP_MIN_SITES = 2  # narrower cells (fill) have no room for a contacted tap (licon.7)
+COLUMN = Dim(SITE_WIDTH / 2, "template.column", "gates on odd, contacts on even multiples")
 LI_PITCH = Dim(LI_WIDTH + LI_SPACE, "li.3", "li1 track pitch")
 MAX_CELL_AREA = Dim(64 * SITE_WIDTH * SLICE_HEIGHT, "template.max_area", "largest cell a lab accepts")
 
@@ -265,13 +266,19 @@ def diff_contacts(cell: kdb.Cell, x: float, y0: float, y1: float) -> tuple[float
 
 
 def poly_contact(cell: kdb.Cell, x: float, y: float) -> None:
-    """A licon on poly at (x, y) with its poly pad, npc and li1 pad (pads extend in y)."""
+    """A licon on poly at (x, y) with its poly pad and li1 pad (pads extend in y).  The npc
+    goes on separately (npc_strip), one strip per row of poly contacts, as npc.2 asks."""
     half = LICON_SIZE / 2
     box(cell, POLY, x - half - POLY_ENC_LICON, y - half - POLY_ENC_LICON_1D,
         x + half + POLY_ENC_LICON, y + half + POLY_ENC_LICON_1D)
-    square(cell, NPC, x, y, LICON_SIZE + 2 * NPC_ENC_PC)
     square(cell, LICON, x, y, LICON_SIZE)
     box(cell, LI, x - half, y - half - LI_ENC_LICON_1D, x + half, y + half + LI_ENC_LICON_1D)
+
+
+def npc_strip(cell: kdb.Cell, y: float, x0: float, x1: float) -> None:
+    """npc over a row of poly contacts centred at y, from the one at x0 to the one at x1."""
+    e = LICON_SIZE / 2 + NPC_ENC_PC
+    box(cell, NPC, x0 - e, y - e, x1 + e, y + e)
 
 
 def mcon(cell: kdb.Cell, x: float, y: float) -> None:

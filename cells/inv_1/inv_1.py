@@ -36,6 +36,7 @@ a_right = xd - half_li - r.LI_SPACE
 xa = a_right - half_li
 ya = (n_top + p_bottom) / 2
 r.poly_contact(cell, xa, ya)
+r.npc_strip(cell, ya, xa, xa)
 r.pin(cell, "A", xs - half_li, n_top + r.LI_SPACE, a_right, p_bottom - r.LI_SPACE)
 
 layout.write("inv_1.gds")

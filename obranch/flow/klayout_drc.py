@@ -33,11 +33,9 @@ def read_report(report: Path, name: str) -> Check:
         cat = db.category_by_id(item.category_id())
         box = None
         for v in item.each_value():
-            for attr in ("box", "polygon", "edge_pair", "edge"):
-                getter = getattr(v, attr, None)
-                g = getter() if getter else None
-                if g is not None:
-                    b = g.bbox()
+            for kind in ("box", "polygon", "edge_pair", "edge"):
+                if getattr(v, f"is_{kind}")():
+                    b = getattr(v, kind)().bbox()
                     box = (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
                     break
             if box:

@@ -1,0 +1,9 @@
+// nand2: Y = !(A & B)
+`timescale 1ns / 1ps
+module nand2 (input A, input B, output Y);
+  assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.05, 0.05);
+    (B => Y) = (0.05, 0.05);
+  endspecify
+endmodule

@@ -20,21 +20,28 @@ def cell_dir(name: str) -> Path:
     return BUILD / "cells" / name
 
 
+def later_checks(cell: Cell, corners=CI_CORNERS) -> list[str]:
+    return ["magic_drc", "klayout_drc", "lvs", "devices"] + \
+        ([f"function_{c}" for c in corners] if cell.has_logic else ["dc"])
+
+
 def run_chain(cell: Cell, script: Path | None = None, out: Path | None = None,
-              end_gds: Path | None = None, corners=CI_CORNERS) -> list[Check]:
+              corners=CI_CORNERS) -> list[Check]:
     """All checks of one cell; script defaults to the cell's reference script."""
     out = out or cell_dir(cell.name)
     out.mkdir(parents=True, exist_ok=True)
-    checks: list[Check] = []
     built = build.build(script or cell.script, cell.name, out)
-    checks.append(built)
-    gds = out / f"{cell.name}.gds"
-    later = ["magic_drc", "klayout_drc", "lvs", "devices"] + \
-            ([f"function_{c}" for c in corners] if cell.has_logic else ["dc"])
     if not built.passed:
-        return checks + [Check.not_run(n, "the script wrote no usable cell") for n in later]
+        return [built] + [Check.not_run(n, "the script wrote no usable cell")
+                          for n in later_checks(cell, corners)]
+    return [built] + check_layout(cell, out / f"{cell.name}.gds", out, corners)
 
-    end_gds = end_gds or cell_dir(context.END_CELL) / f"{context.END_CELL}.gds"
+
+def check_layout(cell: Cell, gds: Path, out: Path, corners=CI_CORNERS) -> list[Check]:
+    """DRC in context, LVS, devices and function of a cell's GDS (all files go to out)."""
+    later = later_checks(cell, corners)
+    checks: list[Check] = []
+    end_gds = cell_dir(context.END_CELL) / f"{context.END_CELL}.gds"
     ctx = out / f"{cell.name}_ctx.gds"
     top = context.write_context(gds, end_gds, ctx)
     checks.append(magic.drc(ctx, top))

@@ -2,6 +2,9 @@
 
 (Dimensions live only in rules.py.)"""
 
+# SI units of the values below
+NS, PS, FF = 1e-9, 1e-12, 1e-15
+
 # Process corner: (model section of sky130.lib.spice, supply V, temperature C)
 CORNERS = {
     "tt": ("tt", 1.8, 25),

@@ -63,7 +63,7 @@ MET2_PIN = Layer(69, 16, "met2.pin")
 NSDM = Layer(93, 44, "nsdm.drawing")
 PSDM = Layer(94, 20, "psdm.drawing")
 NPC = Layer(95, 20, "npc.drawing")
-BOUNDARY = Layer(235, 4, "prBndry.boundary")
+BOUNDARY = Layer(235, 4, "prBoundary.boundary")
 
 LAYERS = {k: v for k, v in globals().items() if isinstance(v, Layer)}
 
@@ -155,23 +155,23 @@ RAIL_WIDTH = Dim(0.48, "template.rail", "vdd/vss met1 rail width, centred on the
 
 # Derived template geometry: every value below is an expression over the rules above.
 # Tap strips are centred on the slice edges so that flipped slices share them with the rails.
-TAP_HALF = Dim(LICON_SIZE / 2 + DIFF_ENC_LICON, "licon.5a", "half height of a tap strip")
-SDM_HALF = Dim(TAP_HALF + SDM_ENC_DIFF, "nsd.5a", "half height of a tap strip's implant")
-LICON_PITCH = Dim(LICON_SIZE + LICON_SPACE, "licon.2", "licon pitch in a column")
-NDIFF_Y0 = Dim(TAP_HALF + DIFF_SPACE, "difftap.3", "lowest edge of n+ diff")
-PDIFF_Y1 = Dim(SLICE_HEIGHT - NDIFF_Y0, "difftap.3", "highest edge of p+ diff")
+TAP_HALF = Dim(LICON_SIZE / 2 + DIFF_ENC_LICON, "template.tap_half", "half height of a tap strip (licon.5a)")
+SDM_HALF = Dim(TAP_HALF + SDM_ENC_DIFF, "template.sdm_half", "half height of a tap strip's implant (nsd.5a)")
+LICON_PITCH = Dim(LICON_SIZE + LICON_SPACE, "template.licon_pitch", "licon pitch in a column (licon.1, licon.2)")
+NDIFF_Y0 = Dim(TAP_HALF + DIFF_SPACE, "template.ndiff_y0", "lowest edge of n+ diff (difftap.3 from the tap)")
+PDIFF_Y1 = Dim(SLICE_HEIGHT - NDIFF_Y0, "template.pdiff_y1", "highest edge of p+ diff (difftap.3 from the tap)")
 NWELL_Y0 = Dim(SLICE_HEIGHT / 2, "template.nwell", "nwell lower edge, the same in every cell")
-NWELL_Y1 = Dim(SLICE_HEIGHT + TAP_HALF + NWELL_ENC_NTAP, "difftap.10", "nwell upper edge")
-NDIFF_Y1_MAX = Dim(NWELL_Y0 - NDIFF_NWELL_SPACE, "difftap.9", "highest edge of n+ diff")
-PDIFF_Y0_MIN = Dim(NWELL_Y0 + NWELL_ENC_PDIFF, "difftap.8", "lowest edge of p+ diff")
+NWELL_Y1 = Dim(SLICE_HEIGHT + TAP_HALF + NWELL_ENC_NTAP, "template.nwell_y1", "nwell upper edge (difftap.10)")
+NDIFF_Y1_MAX = Dim(NWELL_Y0 - NDIFF_NWELL_SPACE, "template.ndiff_y1_max", "highest edge of n+ diff (difftap.9)")
+PDIFF_Y0_MIN = Dim(NWELL_Y0 + NWELL_ENC_PDIFF, "template.pdiff_y0_min", "lowest edge of p+ diff (difftap.8)")
 # A contacted gate pitch: gate, licon-to-gate space, licon, space, gate.
-GATE_PITCH = Dim(POLY_WIDTH + 2 * LICON_GATE_SPACE + LICON_SIZE, "licon.11", "contacted gate pitch")
-TAP_INSET = Dim(NWELL_ENC_NTAP, "difftap.10", "gap between a tap strip's end and the cell side")
-CONTACT_PITCH = Dim(MCON_SIZE + MCON_SPACE, "ct.2", "pitch of a row of licon+mcon stacks")
+GATE_PITCH = Dim(POLY_WIDTH + 2 * LICON_GATE_SPACE + LICON_SIZE, "template.gate_pitch", "contacted gate pitch (poly.1a, licon.11, licon.1)")
+TAP_INSET = Dim(NWELL_ENC_NTAP, "template.tap_inset", "gap between a tap strip's end and the cell side (difftap.10)")
+CONTACT_PITCH = Dim(MCON_SIZE + MCON_SPACE, "template.contact_pitch", "pitch of a row of licon+mcon stacks (ct.1, ct.2)")
 TAP_MIN_SITES = 2  # narrower cells (fill) have no room for a contacted tap (licon.7)
 COLUMN = Dim(SITE_WIDTH / 2, "template.column", "gates on odd, contacts on even multiples")
-LI_PITCH = Dim(LI_WIDTH + LI_SPACE, "li.3", "li1 track pitch")
-MAX_CELL_AREA = Dim(64 * SITE_WIDTH * SLICE_HEIGHT, "template.max_area", "largest cell a lab accepts")
+LI_PITCH = Dim(LI_WIDTH + LI_SPACE, "template.li_pitch", "li1 track pitch (li.1, li.3)")
+MAX_CELL_AREA = Dim(64 * SITE_WIDTH * SLICE_HEIGHT, "template.max_area", "largest cell a lab accepts (um^2)")
 
 
 def snap(v: float) -> float:

@@ -41,7 +41,7 @@ class Check:
     detail: str = ""
     findings: list[Finding] = field(default_factory=list)
     log: str | None = None
-    seconds: float = 0.0
+    seconds: float = 0
     data: dict = field(default_factory=dict)
 
     @property

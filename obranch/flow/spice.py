@@ -4,7 +4,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..corners import CORNERS, FUNCTION
+from ..corners import CORNERS, FUNCTION, NS, PS
 from .common import SPICE_LIB, Check, Finding, ToolError, run, timed
 
 
@@ -29,7 +29,7 @@ def instance(netlist: Path, name: str, inst: str = "Xdut") -> str:
 
 def pwl(bits: list[int], period: float, slew: float, vdd: float) -> str:
     """A PWL source text holding bit k during [k*period, (k+1)*period), edges of length slew."""
-    pts = [(0.0, bits[0] * vdd)]
+    pts = [(0, bits[0] * vdd)]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             t = k * period
@@ -53,8 +53,8 @@ def functional(netlist: Path, name: str, inputs: list[str], outputs: list[str],
     """Simulate the extracted netlist on the vectors and compare each sample with Icarus."""
     check_name = f"function_{corner}"
     _, vdd, _ = CORNERS[corner]
-    period, slew = FUNCTION["period_ns"] * 1e-9, FUNCTION["slew_ps"] * 1e-12
-    step = FUNCTION["step_ps"] * 1e-12
+    period, slew = FUNCTION["period_ns"] * NS, FUNCTION["slew_ps"] * PS
+    step = FUNCTION["step_ps"] * PS
     tstop = len(vectors) * period
     lines = [f"* functional check of {name} at {corner}", header(corner), instance(netlist, name),
              "Vvdd vdd 0 {vsupply}", "Vvss vss 0 0"]

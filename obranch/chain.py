@@ -12,8 +12,9 @@ from pathlib import Path
 from . import stimulus
 from .cells import Cell
 from .corners import CI_CORNERS
-from .flow import build, context, devices, klayout_drc, lvs, magic, spice, verilog
-from .flow.common import BUILD, Check, ToolError
+from .flow import build, context, devices, klayout_drc, lvs, magic, spice, template, verilog
+from .literals import float_literals
+from .flow.common import BUILD, Check, Finding, ToolError
 
 
 def cell_dir(name: str) -> Path:
@@ -21,7 +22,7 @@ def cell_dir(name: str) -> Path:
 
 
 def later_checks(cell: Cell, corners=CI_CORNERS) -> list[str]:
-    return ["magic_drc", "klayout_drc", "lvs", "devices"] + \
+    return ["literals", "template", "magic_drc", "klayout_drc", "lvs", "devices"] + \
         ([f"function_{c}" for c in corners] if cell.has_logic else ["dc"])
 
 
@@ -34,13 +35,24 @@ def run_chain(cell: Cell, script: Path | None = None, out: Path | None = None,
     if not built.passed:
         return [built] + [Check.not_run(n, "the script wrote no usable cell")
                           for n in later_checks(cell, corners)]
-    return [built] + check_layout(cell, out / f"{cell.name}.gds", out, corners)
+    return [built, check_literals(script or cell.script)] + \
+        check_layout(cell, out / f"{cell.name}.gds", out, corners)
+
+
+def check_literals(script: Path) -> Check:
+    """Every dimension must come from the rules table: no float literal in the script."""
+    found = float_literals(Path(script).read_text())
+    if not found:
+        return Check("literals", True, "no literal dimension; every number comes from the rules table")
+    lines = ", ".join(f"line {n}: {t}" for n, t in found[:5])
+    return Check("literals", False, f"{len(found)} literal dimensions ({lines}); take them from the "
+                                    f"rules table", [Finding("literals", f"line {n}: {t}") for n, t in found])
 
 
 def check_layout(cell: Cell, gds: Path, out: Path, corners=CI_CORNERS) -> list[Check]:
-    """DRC in context, LVS, devices and function of a cell's GDS (all files go to out)."""
-    later = later_checks(cell, corners)
-    checks: list[Check] = []
+    """Template, DRC in context, LVS, devices and function of a cell's GDS (files go to out)."""
+    later = later_checks(cell, corners)[2:]
+    checks: list[Check] = [template.check_template(gds, cell.name, cell.inputs + cell.outputs)]
     end_gds = cell_dir(context.END_CELL) / f"{context.END_CELL}.gds"
     ctx = out / f"{cell.name}_ctx.gds"
     top = context.write_context(gds, end_gds, ctx)

@@ -91,9 +91,12 @@ def _last_error(stderr: str, script_name: str) -> str:
 
 
 @timed
-def build(script: Path, cell_name: str, out_dir: Path) -> Check:
-    """Run script in a sandbox; on success out_dir/<cell_name>.gds holds its one cell."""
+def build(script: Path, cell_name: str | list[str], out_dir: Path) -> Check:
+    """Run script in a sandbox; on success out_dir/<cell>.gds holds its one cell, and the Check's
+    data names the cell.  cell_name may list several names the script may choose from."""
     name = "script"
+    names = [cell_name] if isinstance(cell_name, str) else list(cell_name)
+    cell_name = names[0] if len(names) == 1 else "<cell>"
     script = Path(script)
     out_dir.mkdir(parents=True, exist_ok=True)
     try:
@@ -139,11 +142,12 @@ def build(script: Path, cell_name: str, out_dir: Path) -> Check:
         if len(gds) > 1:
             return Check(name, False, f"{script.name}: wrote {len(gds)} GDS files "
                                       f"({', '.join(p.name for p in gds)}); write exactly one")
-        return _collect(gds[0], script.name, cell_name, out_dir / f"{cell_name}.gds")
+        return _collect(gds[0], script.name, names, out_dir)
 
 
-def _collect(gds: Path, script_name: str, cell_name: str, dest: Path) -> Check:
+def _collect(gds: Path, script_name: str, names: list[str], out_dir: Path) -> Check:
     name = "script"
+    cell_name = names[0] if len(names) == 1 else " or ".join(names)
     layout = kdb.Layout()
     try:
         layout.read(str(gds))
@@ -155,14 +159,16 @@ def _collect(gds: Path, script_name: str, cell_name: str, dest: Path) -> Check:
         return Check(name, False, f"{script_name}: wrote {len(tops)} top cells "
                                   f"({', '.join(tops) or 'none'}); write exactly one, named {cell_name}")
     top = layout.top_cell()
-    if top.name != cell_name:
+    if top.name not in names:
         return Check(name, False, f"{script_name}: wrote cell '{top.name}'; the lab asks for '{cell_name}'")
-    if top.bbox().empty():
+    cell_name = top.name
+    if top.bbox().empty() or top.is_empty():
         return Check(name, False, f"{script_name}: cell {cell_name} is empty")
     box = top.dbbox()
     if box.area() > rules.MAX_CELL_AREA or layout.cells() > SANDBOX["max_cells"]:
         return Check(name, False, f"{script_name}: cell {cell_name} is too large "
                                   f"({box.width():.2f} x {box.height():.2f} um, {layout.cells()} cells)")
+    dest = out_dir / f"{cell_name}.gds"
     shutil.copy(gds, dest)
-    return Check(name, True, f"{script_name} wrote one cell {cell_name} "
-                             f"({box.width():.2f} x {box.height():.2f} um)", data={"gds": str(dest)})
+    return Check(name, True, f"{script_name} wrote one cell {cell_name}",
+                 data={"gds": str(dest), "cell": cell_name})

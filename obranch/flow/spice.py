@@ -4,7 +4,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..corners import CORNERS, FUNCTION, NS, PS
+from ..corners import CORNERS, FF, FUNCTION, NS, PS
 from .common import SPICE_LIB, Check, Finding, ToolError, run, timed
 
 
@@ -62,14 +62,15 @@ def functional(netlist: Path, name: str, inputs: list[str], outputs: list[str],
         lines.append(f"V{pin} {pin} 0 {pwl([v[i] for v in vectors], period, slew, vdd)}")
     for pin in outputs:
         lines.append(f"Cload_{pin} {pin} 0 {FUNCTION['load_ff']}f")
-    probes = " ".join(f"v({p})" for p in outputs)
+    probes = " ".join([f"v({p})" for p in outputs] + ["i(Vvdd)"])
     lines += [f".tran {step:.3e} {tstop:.4e}", ".control", "run", f"linearize {probes}",
               f"wrdata {check_name}.dat {probes}", 'echo "OBRANCH-DONE"', ".endc", ".end"]
     try:
         ngspice("\n".join(lines) + "\n", work, check_name)
-        samples = _samples(work / f"{check_name}.dat", outputs, len(vectors), period, step)
+        rows = _rows(work / f"{check_name}.dat")
     except ToolError as e:
         return Check(check_name, False, str(e))
+    samples = _samples(rows, outputs, len(vectors), period, step)
     level = FUNCTION["level"] * vdd
     findings = []
     for k, (got, want) in enumerate(zip(samples, expected)):
@@ -83,14 +84,47 @@ def functional(netlist: Path, name: str, inputs: list[str], outputs: list[str],
                 findings.append(Finding("function", f"vector {k} ({''.join(inputs)}={state}): {why}"))
     detail = (f"{len(vectors)} vectors match the Verilog model" if not findings
               else f"{len(findings)} of {len(vectors) * len(outputs)} samples differ; first: {findings[0].text}")
-    return Check(check_name, not findings, detail, findings, str(work / f"{check_name}.log"),
-                 data={"vectors": len(vectors), "corner": corner})
+    data = {"vectors": len(vectors), "corner": corner}
+    if not findings:
+        data.update(_metrics(rows, outputs, expected, vdd, period, slew, step))
+    return Check(check_name, not findings, detail, findings, str(work / f"{check_name}.log"), data=data)
 
 
-def _samples(dat: Path, outputs: list[str], n: int, period: float, step: float) -> list[dict[str, float]]:
+def _rows(dat: Path) -> list[list[float]]:
     rows = [list(map(float, l.split())) for l in dat.read_text().splitlines() if l.strip()]
     if not rows:
         raise ToolError(f"ngspice wrote no data to {dat}")
+    return rows
+
+
+def _metrics(rows, outputs, expected, vdd, period, slew, step) -> dict:
+    """Mean 50 % delay over every output transition, and mean supply energy per input vector
+    (the energy drawn from vdd during the vector's period, load included), from the same run."""
+    delays, energies = [], []
+    per = round(period / step)
+    for k in range(1, len(expected)):
+        window = rows[k * per: (k + 1) * per + 1]
+        for j, pin in enumerate(outputs):
+            if expected[k][pin] != expected[k - 1][pin]:
+                col = 2 * j + 1
+                for a, b in zip(window, window[1:]):
+                    if (a[col] - vdd / 2) * (b[col] - vdd / 2) <= 0 and a[col] != b[col]:
+                        t = a[0] + (vdd / 2 - a[col]) * (b[0] - a[0]) / (b[col] - a[col])
+                        delays.append(t - (k * period + slew / 2))
+                        break
+        icol = 2 * len(outputs) + 1
+        charge = sum((a[icol] + b[icol]) / 2 * (b[0] - a[0]) for a, b in zip(window, window[1:]))
+        energies.append(-charge * vdd)
+    out = {}
+    if delays:
+        out["delay_ps"] = sum(delays) / len(delays) / PS
+    if energies:
+        out["energy_fj"] = sum(energies) / len(energies) / FF
+    return out
+
+
+def _samples(rows: list[list[float]], outputs: list[str], n: int, period: float,
+             step: float) -> list[dict[str, float]]:
     out = []
     for k in range(n):
         t = (k + 1) * period - 5 * step

@@ -5,6 +5,7 @@ Both go into one GDS with one top cell, far enough apart not to interact, so eac
 once per cell."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import klayout.db as kdb
@@ -34,6 +35,7 @@ def write_context(cell_gds: Path, end_gds: Path, out: Path) -> str:
     end = cell if cell.name == END_CELL else _load(layout, end_gds)
     top = layout.create_cell(f"{cell.name}_ctx")
     w, we, h = _width(cell), _width(end), rules.SLICE_HEIGHT
+    placed = []  # where each copy of the cell under test went, to map findings back to it
 
     def place(c, x, y, mirror_x=False, mirror_y=False):
         # mirror_x flips about the x axis (rows), mirror_y about the y axis (columns)
@@ -46,6 +48,9 @@ def write_context(cell_gds: Path, end_gds: Path, out: Path) -> str:
         else:
             t = kdb.DCplxTrans(1, 0, False, x, y)
         top.insert(kdb.DCellInstArray(c.cell_index(), t))
+        if c is cell:
+            placed.append({"trans": t.to_s(), "where": "between tap cells" if not placed else
+                           "in the abutment array"})
 
     # 1. tap - cell - tap
     place(end, 0, 0)
@@ -66,4 +71,19 @@ def write_context(cell_gds: Path, end_gds: Path, out: Path) -> str:
             x += w
         place(end, x, y, mirror_x=flip)
     layout.write(str(out))
+    out.with_suffix(".json").write_text(json.dumps({"cell": cell.name, "width": w, "placed": placed}))
     return top.name
+
+
+def locate(ctx_gds: Path, box: tuple[float, float, float, float]) -> str:
+    """Say where a finding in the context layout lies, in the cell's own coordinates."""
+    info = json.loads(ctx_gds.with_suffix(".json").read_text())
+    found = kdb.DBox(*box)
+    cell_box = kdb.DBox(0, 0, info["width"], rules.SLICE_HEIGHT)
+    for p in info["placed"]:
+        t = kdb.DCplxTrans.from_s(p["trans"])
+        local = t.inverted() * found
+        if cell_box.enlarged(rules.GRID, rules.GRID).overlaps(local) or cell_box.contains(local.center()):
+            return (f"({local.left:.3f}, {local.bottom:.3f})-({local.right:.3f}, {local.top:.3f}) um "
+                    f"in {info['cell']}, {p['where']}")
+    return f"({found.left:.3f}, {found.bottom:.3f})-({found.right:.3f}, {found.top:.3f}) um, outside the cell (in a tap cell)"

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import klayout.db as kdb
 import klayout.rdb as rdb
 
 from .common import KLAYOUT_DECK, Check, Finding, ToolError, run, timed
@@ -25,6 +26,19 @@ def drc(gds: Path, top: str, name: str = "klayout_drc") -> Check:
     return read_report(report, name)
 
 
+def _to_top(db: rdb.ReportDatabase, cell_id: int, box: kdb.DBox) -> kdb.DBox:
+    """The deck reports hierarchically: move a box from its cell up to the top cell (through
+    the first placement of each cell)."""
+    cell = db.cell_by_id(cell_id)
+    while cell is not None:
+        refs = list(cell.each_reference())
+        if not refs:
+            break
+        box = refs[0].trans * box
+        cell = db.cell_by_id(refs[0].parent_cell_id)
+    return box
+
+
 def read_report(report: Path, name: str) -> Check:
     db = rdb.ReportDatabase("")
     db.load(str(report))
@@ -35,7 +49,7 @@ def read_report(report: Path, name: str) -> Check:
         for v in item.each_value():
             for kind in ("box", "polygon", "edge_pair", "edge"):
                 if getattr(v, f"is_{kind}")():
-                    b = getattr(v, kind)().bbox()
+                    b = _to_top(db, item.cell_id(), getattr(v, kind)().bbox())
                     box = (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
                     break
             if box:

@@ -18,6 +18,7 @@ CASES = {
     "empty_cell.py": "is empty",
     "huge_cell.py": "is too large",
     "writes_outside.py": "tried to write outside its folder",
+    "reads_project.py": "tried to read a file outside its folder",
     "bad_import.py": "imports os",
     "not_python.py": "is not valid Python",
     "empty_file.py": "the file is empty",

@@ -1,8 +1,9 @@
 """Run one cell script (a reference or a student's) in a sandbox and collect the one cell it wrote.
 
 The script is untrusted: it runs in a fresh folder holding only itself and the rules table, in its
-own process with time, memory and file-size limits, under an audit hook that refuses writes
-outside its folder (KLayout's own Layout.write included), subprocesses and sockets.  Every way a
+own process with time, memory and file-size limits, under an audit hook that refuses reads
+outside its folder and Python's own library, writes outside its folder (KLayout's own
+Layout.write and Layout.read included), subprocesses and sockets.  Every way a
 script can go wrong ends in a failing Check with a one-line reason, never in a traceback of ours.
 """
 from __future__ import annotations
@@ -36,9 +37,20 @@ def _inside(p):
         return False
 def _deny(why):
     sys.stderr.write("{SANDBOX_TAG} " + why + "\\n"); sys.stderr.flush(); os._exit(97)
+import site
+_readable = [_home] + [os.path.realpath(p) for p in {{sys.prefix, sys.base_prefix, *site.getsitepackages()}}]
+def _may_read(p):
+    try:
+        q = os.path.realpath(os.fspath(p))
+    except Exception:
+        return False
+    return any(q == r or q.startswith(r + os.sep) for r in _readable)
 def _hook(event, args):
-    if event == "open" and args[1] not in (None, "r", "rb", "rt") and isinstance(args[0], (str, bytes, os.PathLike)):
-        if not _inside(args[0]): _deny("tried to write outside its folder: " + os.fspath(args[0]).__str__())
+    if event == "open" and isinstance(args[0], (str, bytes, os.PathLike)):
+        if args[1] not in (None, "r", "rb", "rt"):
+            if not _inside(args[0]): _deny("tried to write outside its folder: " + str(args[0]))
+        elif not _may_read(args[0]):
+            _deny("tried to read a file outside its folder: " + str(args[0]))
     elif event in ("os.remove", "os.rename", "os.rmdir", "os.mkdir", "os.chmod", "os.symlink", "os.link", "shutil.rmtree", "os.truncate"):
         if not _inside(args[0]): _deny("tried to change a file outside its folder: " + str(args[0]))
     elif event in ("subprocess.Popen", "os.system", "os.exec", "os.posix_spawn", "os.fork", "os.spawn"):
@@ -52,6 +64,11 @@ def _checked_write(self, path, *a):
     if not _inside(path): _deny("tried to write outside its folder: " + str(path))
     return _write(self, path, *a)
 _kdb.Layout.write = _checked_write
+_read = _kdb.Layout.read
+def _checked_read(self, path, *a):
+    if not _inside(path): _deny("tried to read a file outside its folder: " + str(path))
+    return _read(self, path, *a)
+_kdb.Layout.read = _checked_read
 sys.argv = [sys.argv[1]]
 runpy.run_path(sys.argv[0], run_name="__main__")
 """

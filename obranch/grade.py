@@ -94,6 +94,7 @@ WHAT = {
     "script": "the script runs and writes one cell with the lab's name",
     "literals": "every dimension comes from the rules table",
     "template": "slice template: height, rails, taps, li1 pins, site grid, met2 tracks",
+    "pin_access": "a router can reach every pin from a met1 track",
     "magic_drc": "Magic DRC (full), cell between tap cells and in a 3 x 3 array",
     "klayout_drc": "the kit's KLayout DRC deck, same placements",
     "lvs": "layout matches the lab's schematic (netgen)",

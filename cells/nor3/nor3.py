@@ -2,8 +2,8 @@
 
 Lab 1 reference.  Three NMOS branches of one transistor (vss - A - Y, Y - B - vss, vss - C - Y)
 sharing their contacts, and one PMOS branch of three (vdd - A - B - C - Y, no contact between
-the gates).  Branches meet only at Y, joined in met1 so the channel stays free for the gate
-contacts.  Five sites.
+the gates).  Branches meet only at Y, joined in met1 along the right edge so the channel stays free for
+the pins.  Five sites.
 """
 import klayout.db as kdb
 
@@ -34,14 +34,18 @@ r.diff_contacts(cell, c3, p0, p1)
 for x in (xa, xb, xc):
     r.gate(cell, x, n0 - r.POLY_ENDCAP, p1 + r.POLY_ENDCAP)
 
-# Y: the NMOS drain stripe at c1 is the pin; met1 joins it to the other drains (c3, both rows).
-r.pin(cell, "Y", c1 - half_li, yn_lo, c1 + half_li, n_top)
-yn, yp = (n0 + n1) / 2, (p0 + p1) / 2
+# Y: met1 joins the drains along the right edge, away from the pins: li1 stubs carry the
+# drains at c3 out to a met1 column, and a met1 bar over the NMOS row brings in c1.
+xm = r.cell_width(cell) - r.MET1_SPACE / 2 - r.MCON_SIZE / 2 - r.MET1_ENC_MCON_1D
+yn, yp = n_top - r.LI_ENC_LICON_1D - r.LICON_SIZE / 2, (p0 + p1) / 2
 met_half = r.MCON_SIZE / 2 + r.MET1_ENC_MCON
-for x, y in ((c1, yn), (c3, yn), (c3, yp)):
-    r.mcon(cell, x, y)
-r.box(cell, r.MET1, c1, yn - met_half, c3, yn + met_half)
-r.box(cell, r.MET1, c3 - met_half, yn, c3 + met_half, yp)
+for y in (yn, yp):
+    r.box(cell, r.LI, c3, y - half_li, xm + half_li, y + half_li)
+    r.mcon(cell, xm, y)
+r.mcon(cell, c1, yn)
+r.box(cell, r.MET1, xm - r.MET1_WIDTH / 2, yn, xm + r.MET1_WIDTH / 2, yp)
+r.box(cell, r.MET1, c1, yn - met_half, xm, yn + met_half)
+r.pin(cell, "Y", c1 - half_li, yn_lo, c1 + half_li, n_top)
 
 # A, B, C: poly contacts in the channel, spread apart just enough for poly.2.
 pad = r.LICON_SIZE + 2 * r.POLY_ENC_LICON

@@ -109,3 +109,70 @@ def check_template(gds: Path, cell_name: str, pins: list[str], name: str = "temp
               f"{len(findings)} problems; first: {findings[0].text}")
     return Check(name, ok, detail, findings, data={"width": round(w, 3), "height": round(h, 3),
                                                    "area": round(w * h, 4)})
+
+
+def _access_point(pin: kdb.Region, met1: kdb.Region, mcons: kdb.Region, layout: kdb.Layout,
+                  height: int) -> kdb.Point | None:
+    """A point on a met1 track where a router can drop an mcon on the pin: the mcon inside the pin's
+    li1, its met1 pad (either orientation allowed by met1.4/met1.5) clear of all other met1 by
+    met1.2, and the mcon clear of other mcons by ct.2."""
+    dbu = layout.dbu
+    um = lambda v: round(v / dbu)  # noqa: E731
+    half = um(rules.MCON_SIZE / 2)
+    pads = [(half + um(rules.MET1_ENC_MCON_1D), half + um(rules.MET1_ENC_MCON)),
+            (half + um(rules.MET1_ENC_MCON), half + um(rules.MET1_ENC_MCON_1D))]
+    box = pin.bbox()
+    step = um(rules.GRID)
+    k = 0
+    while True:
+        y = um(rules.MET1_OFFSET + k * rules.MET1_PITCH)
+        k += 1
+        if y > min(box.top, height):
+            return None
+        if y < box.bottom:
+            continue
+        for x in range(box.left + half, box.right - half + 1, step):
+            cut = kdb.Region(kdb.Box(x - half, y - half, x + half, y + half))
+            if not (cut - pin).is_empty():
+                continue
+            if not mcons.interacting(cut.sized(um(rules.MCON_SPACE) - 1)).is_empty():
+                continue
+            for hx, hy in pads:
+                pad = kdb.Region(kdb.Box(x - hx, y - hy, x + hx, y + hy))
+                if met1.interacting(pad.sized(um(rules.MET1_SPACE) - 1)).is_empty():
+                    return kdb.Point(x, y)
+
+
+@timed
+def check_pin_access(gds: Path, cell_name: str, pins: list[str], name: str = "pin_access") -> Check:
+    """Every li1 pin offers a router an access point on a met1 track (see _access_point)."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    met1 = _region(layout, cell, rules.MET1)
+    mcons = _region(layout, cell, rules.MCON)
+    li = _region(layout, cell, rules.LI)
+    li_pins = _region(layout, cell, rules.LI_PIN)
+    labels = _texts(layout, cell, rules.LI_LABEL)
+    height = round(rules.SLICE_HEIGHT / layout.dbu)
+    findings, points = [], {}
+    for pin in pins:
+        spots = labels.get(pin, [])
+        if not spots:
+            findings.append(Finding("pin_access", f"pin {pin} has no li1 label"))
+            continue
+        p = spots[0]
+        dot = kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+        shape = li.interacting(li_pins.interacting(dot))
+        ap = _access_point(shape & li_pins.interacting(dot), met1, mcons, layout, height)
+        if ap is None:
+            b = shape.bbox()
+            findings.append(Finding("pin_access", f"pin {pin}: no met1 track where a router can land an "
+                                                  f"mcon and its met1 pad clear of the cell's own met1",
+                                    tuple(round(c * layout.dbu, 3) for c in (b.left, b.bottom, b.right, b.top))))
+        else:
+            points[pin] = (round(ap.x * layout.dbu, 3), round(ap.y * layout.dbu, 3))
+    ok = not findings
+    detail = (f"every pin reachable from a met1 track ({len(points)} pins)" if ok
+              else f"{len(findings)} pins unreachable; first: {findings[0].text}")
+    return Check(name, ok, detail, findings, data={"points": points})

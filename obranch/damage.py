@@ -107,3 +107,14 @@ def _pin_shape(layout: kdb.Layout, cell: kdb.Cell, pin: str) -> kdb.Region:
     li = _region(layout, cell, rules.LI)
     hit = pins.interacting(kdb.Region(kdb.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
     return li.interacting(hit)
+
+
+def shape_at_side(gds: Path, out: Path) -> str:
+    """Add a li1 shape touching the cell's left side halfway up (a neighbour could short to it)."""
+    layout, cell = _open(gds)
+    b = _region(layout, cell, rules.BOUNDARY).bbox()
+    y = b.center().y
+    w = _um(layout, rules.LI_WIDTH)
+    cell.shapes(rules.LI.index(layout)).insert(kdb.Box(b.left, y - w, b.left + w, y + w))
+    layout.write(str(out))
+    return "li1 drawn against the cell's left side"

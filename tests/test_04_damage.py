@@ -45,3 +45,12 @@ def test_inner_node_cut_fails_lvs(built_gds, tmp_path):
 @pytest.mark.parametrize("name", ["nand2"])
 def test_the_undamaged_cell_passes(verified, name):
     assert all(c.passed for c in verified[name])
+
+
+def test_shape_against_the_side_fails_the_template_halo(built_gds, tmp_path):
+    from obranch.flow.template import check_template
+    bad = tmp_path / "inv_1.gds"
+    what = damage.shape_at_side(built_gds("inv_1"), bad)
+    check = check_template(bad, "inv_1", ["A", "Y"])
+    assert check.passed is False, f"template check missed: {what}"
+    assert {f.rule for f in check.findings} == {"template.halo"}

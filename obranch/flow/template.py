@@ -27,6 +27,11 @@ def _texts(layout: kdb.Layout, cell: kdb.Cell, layer: rules.Layer) -> dict[str, 
     return out
 
 
+def _rule_of(value: float) -> str:
+    return next((d.rule for d in rules.TABLE.values() if d == value and "." in d.rule
+                 and not d.rule.startswith("template")), "its spacing rule")
+
+
 def _whole(v: float, unit: float) -> bool:
     return math.isclose(v / unit, round(v / unit), abs_tol=rules.DBU / unit)
 
@@ -95,6 +100,21 @@ def check_template(gds: Path, cell_name: str, pins: list[str], name: str = "temp
             fail("template.pin", f"the {pin} label is not on a {rules.LI_PIN.name} shape", dot.bbox())
         elif not (shape - li).is_empty():
             fail("template.pin", f"the {pin} pin shape is not covered by li1", shape.bbox())
+
+    # Abutment halo: away from the rail bands, nothing may come closer to a side than half its
+    # spacing rule, so that any two template cells abut cleanly, in either orientation.
+    bands = kdb.Region()
+    for y in (0, b.height()):
+        bands.insert(kdb.Box(b.left - b.width(), y - um(rules.SDM_HALF), b.right + b.width(),
+                             y + um(rules.SDM_HALF)))
+    for layer, space in ((rules.DIFF, rules.DIFF_SPACE), (rules.TAP, rules.DIFF_SPACE),
+                         (rules.POLY, rules.POLY_SPACE), (rules.LI, rules.LI_SPACE),
+                         (rules.MET1, rules.MET1_SPACE), (rules.MET2, rules.MET2_SPACE)):
+        inner = kdb.Region(b.enlarged(-um(space / 2), 0) if b.width() > um(space) else kdb.Box())
+        outside = _region(layout, cell, layer) - bands - inner
+        for poly in outside.each():
+            fail("template.halo", f"{layer.name.split('.')[0]} within {space / 2:.3f} um of the cell's "
+                                  f"side: a neighbour's shape could break {_rule_of(space)}", poly.bbox())
 
     met2 = _region(layout, cell, rules.MET2)
     for poly in met2.each():

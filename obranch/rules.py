@@ -167,8 +167,7 @@ PDIFF_Y0_MIN = Dim(NWELL_Y0 + NWELL_ENC_PDIFF, "template.pdiff_y0_min", "lowest 
 # A contacted gate pitch: gate, licon-to-gate space, licon, space, gate.
 GATE_PITCH = Dim(POLY_WIDTH + 2 * LICON_GATE_SPACE + LICON_SIZE, "template.gate_pitch", "contacted gate pitch (poly.1a, licon.11, licon.1)")
 TAP_INSET = Dim(NWELL_ENC_NTAP, "template.tap_inset", "gap between a tap strip's end and the cell side (difftap.10)")
-CONTACT_PITCH = Dim(MCON_SIZE + MCON_SPACE, "template.contact_pitch", "pitch of a row of licon+mcon stacks (ct.1, ct.2)")
-TAP_MIN_SITES = 2  # narrower cells (fill) have no room for a contacted tap (licon.7)
+TAP_MIN_SITES = 3  # narrower cells (fill) have no room for a tap contact on the site grid (licon.7)
 COLUMN = Dim(SITE_WIDTH / 2, "template.column", "gates on odd, contacts on even multiples")
 LI_PITCH = Dim(LI_WIDTH + LI_SPACE, "template.li_pitch", "li1 track pitch (li.1, li.3)")
 MAX_CELL_AREA = Dim(64 * SITE_WIDTH * SLICE_HEIGHT, "template.max_area", "largest cell a lab accepts (um^2)")
@@ -201,19 +200,14 @@ def pin(cell: kdb.Cell, name: str, x0: float, y0: float, x1: float, y1: float,
     label(cell, text, name, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
-def contact_row(lo: float, hi: float) -> list[float]:
-    """Centres of as many contacts (licon under mcon) as fit between lo and hi at CONTACT_PITCH."""
-    n = max(1, int((hi - lo - LICON_SIZE + GRID / 2) // CONTACT_PITCH) + 1)
-    mid = (lo + hi) / 2
-    return [snap(mid + (i - (n - 1) / 2) * CONTACT_PITCH) for i in range(n)]
-
-
 def new_slice(layout: kdb.Layout, name: str, sites: int) -> kdb.Cell:
     """Start a cell on the slice template: boundary, vss/vdd rails, contacted p- and n-tap strips
     along the bottom and top edges, and the nwell over the upper half.  Returns the cell.
 
     The tap strips stop TAP_INSET short of the cell sides so that the nwell, which spans the full
-    width, encloses the n-tap even for a cell standing alone."""
+    width, encloses the n-tap even for a cell standing alone.  Their contacts sit on the site
+    grid (one per site, the end sites left out for licon.7), so that the strips of two different
+    cells sharing a rail in flipped rows put their contacts on the same spots or far apart."""
     layout.dbu = DBU
     cell = layout.create_cell(name)
     w, h = sites * SITE_WIDTH, SLICE_HEIGHT
@@ -224,8 +218,8 @@ def new_slice(layout: kdb.Layout, name: str, sites: int) -> kdb.Cell:
         box(cell, LI, 0, y - LI_WIDTH / 2, w, y + LI_WIDTH / 2)
         if sites >= TAP_MIN_SITES:
             box(cell, TAP, TAP_INSET, y - TAP_HALF, w - TAP_INSET, y + TAP_HALF)
-            edge = TAP_INSET + TAP_ENC_LICON_1D + LICON_SIZE / 2
-            for x in contact_row(edge - LICON_SIZE / 2, w - edge + LICON_SIZE / 2):
+            for i in range(1, sites - 1):
+                x = MET2_OFFSET + i * SITE_WIDTH
                 square(cell, LICON, x, y, LICON_SIZE)
                 square(cell, MCON, x, y, MCON_SIZE)
         pin(cell, rail, 0, y - RAIL_WIDTH / 2, w, y + RAIL_WIDTH / 2, MET1, MET1_PIN, MET1_LABEL)

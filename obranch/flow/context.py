@@ -12,7 +12,7 @@ import klayout.db as kdb
 
 from .. import rules
 
-END_CELL = "tap_2"
+END_CELL = "tap_3"
 ARRAY = 3
 
 

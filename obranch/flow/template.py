@@ -27,6 +27,15 @@ def _texts(layout: kdb.Layout, cell: kdb.Cell, layer: rules.Layer) -> dict[str, 
     return out
 
 
+def bands_of(b: kdb.Box, um) -> kdb.Region:
+    """The rail bands: the strips along the bottom and top edges that flipped slices share."""
+    bands = kdb.Region()
+    for y in (b.bottom, b.top):
+        bands.insert(kdb.Box(b.left - b.width(), y - um(rules.SDM_HALF), b.right + b.width(),
+                             y + um(rules.SDM_HALF)))
+    return bands
+
+
 def _rule_of(value: float) -> str:
     return next((d.rule for d in rules.TABLE.values() if d == value and "." in d.rule
                  and not d.rule.startswith("template")), "its spacing rule")
@@ -85,6 +94,14 @@ def check_template(gds: Path, cell_name: str, pins: list[str], name: str = "temp
             fail("template.tap", f"the {'bottom' if y == 0 else 'top'} edge needs a contacted "
                                  f"{kind} tap under its rail", near.bbox())
 
+    for layer in (rules.LICON, rules.MCON):
+        for c in (_region(layout, cell, layer) & bands_of(b, um)).each():
+            x = c.bbox().center().x * dbu - rules.MET2_OFFSET
+            if not _whole(x, rules.SITE_WIDTH):
+                fail("template.tap_grid", f"{layer.name.split('.')[0]} on a rail must sit on the site "
+                                          f"grid (x = {rules.MET2_OFFSET:.2f} + k x {rules.SITE_WIDTH:.2f} "
+                                          f"um) to meet the contacts of the slice flipped onto it", c.bbox())
+
     li = _region(layout, cell, rules.LI)
     li_pins = _region(layout, cell, rules.LI_PIN)
     labels = _texts(layout, cell, rules.LI_LABEL)
@@ -103,10 +120,7 @@ def check_template(gds: Path, cell_name: str, pins: list[str], name: str = "temp
 
     # Abutment halo: away from the rail bands, nothing may come closer to a side than half its
     # spacing rule, so that any two template cells abut cleanly, in either orientation.
-    bands = kdb.Region()
-    for y in (0, b.height()):
-        bands.insert(kdb.Box(b.left - b.width(), y - um(rules.SDM_HALF), b.right + b.width(),
-                             y + um(rules.SDM_HALF)))
+    bands = bands_of(b, um)
     for layer, space in ((rules.DIFF, rules.DIFF_SPACE), (rules.TAP, rules.DIFF_SPACE),
                          (rules.POLY, rules.POLY_SPACE), (rules.LI, rules.LI_SPACE),
                          (rules.MET1, rules.MET1_SPACE), (rules.MET2, rules.MET2_SPACE)):

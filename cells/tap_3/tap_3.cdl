@@ -1,0 +1,3 @@
+* tap_3: well and substrate ties only; no devices. Hand-written.
+.subckt tap_3 vdd vss
+.ends

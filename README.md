@@ -16,7 +16,7 @@ make test     # run the tests (what .ci/run calls)
 | check | tool | passes when |
 |---|---|---|
 | script | sandboxed Python | the script writes exactly one cell with the lab's name |
-| magic_drc | Magic 8.3 `drc(full)` | 0 errors on the cell between `tap_2` cells and in a 3 x 3 array (rows flipped, middle column mirrored) |
+| magic_drc | Magic 8.3 `drc(full)` | 0 errors on the cell between `tap_3` cells and in a 3 x 3 array (rows flipped, middle column mirrored) |
 | klayout_drc | kit deck `sky130A_mr.drc`, feol + beol + offgrid | 0 errors, same layout |
 | lvs | Magic extraction + netgen | unique match with the hand-written CDL, pins equal |
 | devices | extracted netlist | only `nfet_01v8`/`pfet_01v8`, L = 0.15 um, W >= 0.42 um |

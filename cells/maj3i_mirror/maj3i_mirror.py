@@ -9,8 +9,10 @@ take the same path and every gate column is one poly line:
 
 Seven sites.  Joins: A (columns 5 and 7) by a poly bridge over the rail contacts at column 6;
 B (columns 3 and 9) by an li1 bar in the channel; the inner node (columns 4 and 12) by a met1 bar
-along each strip, away from the rail; Y (column 10) by a met1 line across the channel between
-mcons placed clear of those bars.  Pins A, B and C are li1 across the channel, Y the NMOS drain.
+along each strip, away from the rail; Y (column 10) in met1 along the right edge, reached by li1
+stubs over the channel end of column 12 (whose stripes keep one contact, at the rail end), so the
+channel stays free for the pins and a router's way to them.  Pins A, B and C are li1 across the
+channel, Y the NMOS drain.
 """
 import klayout.db as kdb
 
@@ -32,30 +34,39 @@ stripes = {}
 for kind, w, rail_y in (("n", WN, 0), ("p", WP, r.SLICE_HEIGHT)):
     y0, y1 = r.fet_row(cell, kind, col[2] - edge, col[12] + edge, w)
     for k in rails + inner + (out,):
-        stripes[kind, k] = r.diff_contacts(cell, col[k], y0, y1)
+        if k == inner[1]:
+            # the outer inner-node stripe keeps one contact, at its rail end, so that Y's li1
+            # stub can pass over the channel end of it on the way to the right edge
+            one = r.LICON_SIZE + 2 * r.DIFF_ENC_LICON_1D
+            lo, hi = (y0, y0 + one) if kind == "n" else (y1 - one, y1)
+            stripes[kind, k] = r.diff_contacts(cell, col[k], lo, hi)
+        else:
+            stripes[kind, k] = r.diff_contacts(cell, col[k], y0, y1)
     for k in rails:
         lo, hi = stripes[kind, k]
         r.box(cell, r.LI, col[k] - half_li, rail_y, col[k] + half_li, hi if kind == "n" else lo)
 for k in gates:
     r.gate(cell, col[k], r.NDIFF_Y0 - r.POLY_ENDCAP, r.PDIFF_Y1 + r.POLY_ENDCAP)
 
-# Inner nodes n1/p1: mcons at the rail end of their stripes and a minimum-width met1 bar between;
-# Y: mcons at the channel end of its stripes (on a met1 track in the NMOS one), one met1 line up.
+# Inner nodes n1/p1: mcons at the rail end of their stripes and a minimum-width met1 bar between.
 lo_n, hi_n = stripes["n", out]
 lo_p, hi_p = stripes["p", out]
 rail_gap = r.RAIL_WIDTH / 2 + r.MET1_SPACE + met_half
 y_n1 = r.snap(max(lo_n + r.MCON_SIZE / 2, rail_gap))
 y_p1 = r.snap(min(hi_p - r.MCON_SIZE / 2, r.SLICE_HEIGHT - rail_gap))
-track = r.MET1_OFFSET + r.MET1_PITCH * int((hi_n - r.MCON_SIZE / 2 - r.MET1_OFFSET) // r.MET1_PITCH)
-y_yn, y_yp = r.snap(track), r.snap(lo_p + r.MCON_SIZE / 2)
 bar = r.MET1_WIDTH / 2
 for y in (y_n1, y_p1):
     for k in inner:
         r.mcon(cell, col[k], y)
     r.box(cell, r.MET1, col[inner[0]], y - bar, col[inner[1]], y + bar)
+# Y: li1 stubs along the channel end of its stripes carry both drains over the shortened inner
+# node stripes to a met1 column on the right edge; the channel stays free for the input pins.
+xm = r.cell_width(cell) - r.MET1_SPACE / 2 - met_half_x
+y_yn, y_yp = r.snap(hi_n - half_li), r.snap(lo_p + half_li)
 for y in (y_yn, y_yp):
-    r.mcon(cell, col[out], y)
-r.box(cell, r.MET1, col[out] - bar, y_yn, col[out] + bar, y_yp)
+    r.box(cell, r.LI, col[out], y - half_li, xm + half_li, y + half_li)
+    r.mcon(cell, xm, y)
+r.box(cell, r.MET1, xm - bar, y_yn, xm + bar, y_yp)
 r.pin(cell, "Y", col[out] - half_li, lo_n, col[out] + half_li, hi_n)
 
 # Inputs: two rows of poly contacts in the channel.  Lower row: B on columns 3 and 9 with a

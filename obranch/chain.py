@@ -12,7 +12,7 @@ from pathlib import Path
 from . import stimulus
 from .cells import Cell
 from .corners import CI_CORNERS
-from .flow import build, context, devices, klayout_drc, lvs, magic, spice, template, verilog
+from .flow import build, context, devices, kitxor, klayout_drc, lvs, magic, spice, template, verilog
 from .literals import float_literals
 from .flow.common import BUILD, Check, Finding, ToolError
 
@@ -22,7 +22,7 @@ def cell_dir(name: str) -> Path:
 
 
 def later_checks(cell: Cell, corners=CI_CORNERS) -> list[str]:
-    return ["literals", "template", "pin_access", "magic_drc", "klayout_drc", "lvs", "devices"] + \
+    return ["literals", "template", "pin_access", "kit_xor", "magic_drc", "klayout_drc", "lvs", "devices"] + \
         ([f"function_{c}" for c in corners] if cell.has_logic else ["dc"])
 
 
@@ -51,10 +51,11 @@ def check_literals(script: Path) -> Check:
 
 def check_layout(cell: Cell, gds: Path, out: Path, corners=CI_CORNERS) -> list[Check]:
     """Template, DRC in context, LVS, devices and function of a cell's GDS (files go to out)."""
-    later = later_checks(cell, corners)[3:]
+    later = later_checks(cell, corners)[4:]
     pins = cell.inputs + cell.outputs
     checks: list[Check] = [template.check_template(gds, cell.name, pins),
-                           template.check_pin_access(gds, cell.name, pins)]
+                           template.check_pin_access(gds, cell.name, pins),
+                           kitxor.check_no_lookalike(gds, cell.name, kitxor.library())]
     end_gds = cell_dir(context.END_CELL) / f"{context.END_CELL}.gds"
     ctx = out / f"{cell.name}_ctx.gds"
     top = context.write_context(gds, end_gds, ctx)

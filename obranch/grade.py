@@ -95,6 +95,7 @@ WHAT = {
     "literals": "every dimension comes from the rules table",
     "template": "slice template: height, rails, taps, li1 pins, site grid, met2 tracks",
     "pin_access": "a router can reach every pin from a met1 track",
+    "kit_xor": "your own drawing: not equal to any sky130_fd_sc_hd cell (XOR)",
     "magic_drc": "Magic DRC (full), cell between tap cells and in a 3 x 3 array",
     "klayout_drc": "the kit's KLayout DRC deck, same placements",
     "lvs": "layout matches the lab's schematic (netgen)",

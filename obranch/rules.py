@@ -64,6 +64,7 @@ NSDM = Layer(93, 44, "nsdm.drawing")
 PSDM = Layer(94, 20, "psdm.drawing")
 NPC = Layer(95, 20, "npc.drawing")
 BOUNDARY = Layer(235, 4, "prBoundary.boundary")
+KIT_BOUNDARY = Layer(236, 0, "boundary")  # the outline layer of the kit's own cells
 
 LAYERS = {k: v for k, v in globals().items() if isinstance(v, Layer)}
 

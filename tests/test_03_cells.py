@@ -14,7 +14,7 @@ def test_reference_cell_passes_every_check(verified, name):
     checks = verified[name]
     failed = [f"{c.name}: {c.status}: {c.detail}" for c in checks if not c.passed]
     assert not failed, "\n".join(failed)
-    expected = {"script", "literals", "template", "pin_access", "magic_drc", "klayout_drc", "lvs", "devices"}
+    expected = {"script", "literals", "template", "pin_access", "kit_xor", "magic_drc", "klayout_drc", "lvs", "devices"}
     expected |= {f"function_{c}" for c in CI_CORNERS} if cells.get(name).has_logic else {"dc"}
     assert expected <= {c.name for c in checks}
 

@@ -84,8 +84,12 @@ def check_layout(cell: Cell, gds: Path, out: Path, corners=CI_CORNERS) -> list[C
     except (ValueError, ToolError) as e:
         return checks + [Check(f"function_{c}", False, str(e)) for c in corners]
     for corner in corners:
-        checks.append(spice.functional(pex_net, cell.name, cell.inputs, cell.outputs, vectors,
-                                       expected, corner, out))
+        check = spice.functional(pex_net, cell.name, cell.inputs, cell.outputs, vectors,
+                                 expected, corner, out)
+        if cell.valid:  # the stimulus stays inside the cell's valid input domain: say so
+            check.detail += f" (valid input domain only: {cell.valid})"
+            check.data["valid"] = cell.valid
+        checks.append(check)
     return checks
 
 

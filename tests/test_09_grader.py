@@ -99,3 +99,18 @@ def test_batch_grades_a_folder_on_all_cores(verified, tmp_path):
     assert "on 2 processes" in lines[0]
     summary = (tmp_path / "out" / "summary.md").read_text()
     assert "alice.py" in summary and "carol.py" in summary
+
+
+def test_lab4_c0_and_ci_swapped_fails_lvs(verified, tmp_path):
+    summary = grade.grade(4, CASES / "lab4" / "csc0_swapped.py", tmp_path)
+    checks = _by_name(summary)
+    assert summary["cell"] == "csc0" and not summary["passed"]
+    assert checks["lvs"]["passed"] is False
+    assert checks["function_tt"]["passed"] is None  # not run on a layout that is not the schematic
+
+
+def test_lab4_reference_passes_with_the_paper_count(verified, tmp_path):
+    summary = grade.grade(4, ROOT / "cells" / "csc0" / "csc0.py", tmp_path)
+    checks = _by_name(summary)
+    assert summary["passed"], [c for c in summary["checks"] if not c["passed"]]
+    assert checks["transistor_count"]["data"] == {"count": 6, "paper": 6}

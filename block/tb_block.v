@@ -6,25 +6,23 @@ module tb_block;
   wire [3:0] s;
   wire cout;
   wire [5:0] x;
-  integer i, errors;
-  reg [4:0] sum;
-  reg c2, c40, c41, g0, p0;
+  integer i, errors, sum, c1, c40, c41, g0, p0;
   obranch_block dut (.a(a), .b(b), .cin(cin), .s(s), .cout(cout), .x(x));
   initial begin
     errors = 0;
     for (i = 0; i < 512; i = i + 1) begin
       {a, b, cin} = i;
       #5;
+      // integers: no Verilog width truncation in the reference arithmetic
       sum = a + b + cin;
-      c2 = ((a[1:0] + b[1:0] + cin) >> 2) & 1;
-      c40 = ((a[3:2] + b[3:2]) >> 2) & 1;
-      c41 = ((a[3:2] + b[3:2] + 1) >> 2) & 1;
+      c1 = (a[0] + b[0] + cin) / 2;
+      c40 = (a / 4 + b / 4) / 4;
+      c41 = (a / 4 + b / 4 + 1) / 4;
       g0 = a[0] & b[0];
       p0 = a[0] | b[0];
-      if ({cout, s} !== sum || x[0] !== ~sum[4] || x[1] !== ~(c40 | (c41 & (g0 | (p0 & cin))))
-          || x[2] !== x[1] || x[3] !== ~((a[1] & b[1]) | (a[1] & ((a[0] + b[0] + cin) >> 1))
-          | (b[1] & ((a[0] + b[0] + cin) >> 1))) || x[4] !== ~(a[3] | b[3] | cin)
-          || x[5] !== ~((a[1] ^ b[2]) & a[0])) begin
+      if ({cout, s} !== sum[4:0] || x[0] !== !sum[4] || x[1] !== !(c40 | (c41 & (g0 | (p0 & cin))))
+          || x[2] !== x[1] || x[3] !== !((a[1] & b[1]) | (a[1] & c1) | (b[1] & c1))
+          || x[4] !== !(a[3] | b[3] | cin) || x[5] !== !((a[1] ^ b[2]) & a[0])) begin
         errors = errors + 1;
         if (errors < 5) $display("MISMATCH a=%d b=%d cin=%b: s=%d cout=%b x=%b", a, b, cin, s, cout, x);
       end

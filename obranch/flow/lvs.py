@@ -21,6 +21,11 @@ def lvs(layout_spice: Path, schematic: Path, top: str, work: Path, name: str = "
         run(cmd, work, work / "netgen.log")
     except ToolError as e:
         return Check(name, False, str(e))
+    return read_result(report, work / "lvs.json", name, physical)
+
+
+def read_result(report: Path, js: Path, name: str = "lvs", physical: bool = False) -> Check:
+    """Read netgen's report: pass only on a unique match with equal pin lists."""
     text = report.read_text() if report.exists() else ""
     findings = []
     unique = "Circuits match uniquely." in text
@@ -28,14 +33,14 @@ def lvs(layout_spice: Path, schematic: Path, top: str, work: Path, name: str = "
         unique = True
     pins_ok = "Cell pin lists are equivalent." in text
     if not unique:
-        if "Netlists do not match" in text or "do not match" in text:
+        if "do not match" in text:
             findings.append(Finding("lvs.netlist", "the layout's netlist differs from the schematic"))
         else:
             findings.append(Finding("lvs.match", "netgen did not report a unique match"))
     if not pins_ok:
         findings.append(Finding("lvs.pins", "the cell's pins differ from the schematic's "
                                             "(a pin missing, unconnected or merged)"))
-    summary = _summary(work / "lvs.json")
+    summary = _summary(js)
     if summary:
         findings.append(Finding("lvs.summary", summary))
     ok = unique and pins_ok

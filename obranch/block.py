@@ -211,3 +211,8 @@ def _report(checks: list[Check], out: Path, seconds: float) -> None:
     lines += ["", f"![routed block]({TOP}.png)", ""]
     (out / "report.md").write_text("\n".join(lines))
     (out / "report.json").write_text(json.dumps([asdict(c) for c in checks], indent=1, default=str))
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(0 if all(c.passed for c in run_block()) else 1)

@@ -4,7 +4,7 @@ PY ?= python3
 JOBS ?= $(shell nproc)
 STAMP := build/.setup
 
-.PHONY: all setup verify views corners test clean
+.PHONY: all setup verify views corners block test clean
 
 all: verify views
 

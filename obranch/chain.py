@@ -104,3 +104,16 @@ def write_report(cell: str, checks: list[Check], out: Path) -> Path:
     path.write_text(json.dumps({"cell": cell, "time": time.strftime("%Y-%m-%d %H:%M:%S"),
                                 "checks": [asdict(c) for c in checks]}, indent=1, default=str))
     return path
+
+
+def reference_report(cell: Cell) -> list[dict]:
+    """The checks of a reference cell from its last chain run, run again if missing or older
+    than its script."""
+    report = cell_dir(cell.name) / "report.json"
+    if report.exists() and report.stat().st_mtime >= cell.script.stat().st_mtime:
+        checks = json.loads(report.read_text())["checks"]
+        if all(c["passed"] for c in checks):
+            return checks
+    checks = run_chain(cell)
+    write_report(cell.name, checks, cell_dir(cell.name))
+    return [asdict(c) for c in checks]

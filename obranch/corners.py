@@ -75,3 +75,8 @@ VIEWS = {
     "check_points": ((2, 3), (0, 0), (4, 5)),   # (slew, load) indices the arc check re-simulates
     "lef_tolerance_um": 0.0005,    # LEF pin rectangles equal to the layout's (below the 1 nm dbu)
 }
+
+# Grader rubric limits that are not design rules.
+GRADE = {
+    "nodecap_limit": 1.5,   # lab 2: internal-node capacitance at most 1.5 x the reference's
+}

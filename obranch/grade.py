@@ -16,7 +16,7 @@ from pathlib import Path
 
 from . import cells as registry
 from . import labchecks
-from .chain import cell_dir, check_layout, check_literals, later_checks, run_chain, write_report
+from .chain import check_layout, check_literals, later_checks, reference_report
 from .flow import build
 from .flow.common import BUILD, Check
 from .flow.context import locate
@@ -57,17 +57,10 @@ def grade(lab: int, submission: Path, out: Path | None = None, liberty: Path | N
 
 def reference_metrics(cell: registry.Cell) -> dict:
     """Area, delay and energy of the lab's reference cell, from its own chain run (run if missing)."""
-    report = cell_dir(cell.name) / "report.json"
-    if report.exists() and report.stat().st_mtime >= cell.script.stat().st_mtime:
-        m = _metrics(json.loads(report.read_text())["checks"])
-        if {"area_um2", "delay_ps", "energy_fj"} <= set(m):
-            return m
-    checks = run_chain(cell)
-    write_report(cell.name, checks, cell_dir(cell.name))
-    return _metrics([asdict(c) for c in checks])
+    return metrics(reference_report(cell))
 
 
-def _metrics(checks: list[dict]) -> dict:
+def metrics(checks: list[dict]) -> dict:
     by = {c["name"]: c for c in checks}
     m = {}
     if by.get("template", {}).get("passed"):
@@ -80,7 +73,7 @@ def _metrics(checks: list[dict]) -> dict:
 
 def _summary(lab, submission, cell, checks, out, seconds) -> dict:
     rows = [asdict(c) for c in checks]
-    mine = _metrics(rows)
+    mine = metrics(rows)
     ref = reference_metrics(cell) if cell else {}
     ratios = {k: round(mine[k] / ref[k], 3) for k in mine if ref.get(k)}
     passed = all(c.passed for c in checks)
@@ -104,6 +97,7 @@ WHAT = {
     "function_ss": "extracted layout works like the Verilog model, slow corner (100 C, 1.6 V)",
     "branches": "branch-based: NMOS/PMOS stacks meet only at outputs",
     "transistor_count": "transistor count against the paper's",
+    "internal_nodes": "wiring capacitance of the internal nodes, against the reference",
 }
 
 

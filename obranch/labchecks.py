@@ -6,12 +6,17 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from . import cells as registry
 from .cells import Cell
-from .flow import devices
+from .chain import cell_dir, reference_report
+from .corners import GRADE
+from .flow import devices, nodecap
 from .flow.common import Check, Finding
 
 # The paper's transistor counts (Table I) for the carry-select boxes.
 PAPER_COUNTS = {"csc0": 6, "csc0_cmos": 10, "csc1": 12, "csc1_cmos": 18}
+# Lab 2 builds the half adder twice: each is measured against the other.
+COUNTERPART = {"ha_bbl": "ha_cmos", "ha_cmos": "ha_bbl"}
 
 
 def is_bbl(cell: Cell) -> bool:
@@ -52,6 +57,40 @@ def transistor_count(cell: Cell, lvs_netlist: Path) -> Check:
                  data={"count": n, "paper": paper})
 
 
+def _energy(checks: list) -> float | None:
+    for c in checks:
+        c = c if isinstance(c, dict) else c.__dict__
+        if c["name"] == "function_tt" and c["passed"]:
+            return c["data"].get("energy_fj")
+    return None
+
+
+def internal_nodes(cell: Cell, pex: Path, checks: list[Check]) -> Check:
+    """Lab 2: extracted wiring capacitance of the internal nodes (every net but ports and rails),
+    per node and summed, against the reference; BBL against static CMOS, with energy too.
+    Fails when the sum exceeds GRADE['nodecap_limit'] x the reference's."""
+    mine = nodecap.read(pex, cell.name)
+    ref = nodecap.read(cell_dir(cell.name) / f"{cell.name}_pex.spice", cell.name)
+    other = registry.get(COUNTERPART[cell.name])
+    other_checks = reference_report(other)
+    theirs = nodecap.read(cell_dir(other.name) / f"{other.name}_pex.spice", other.name)
+    bbl, cmos = (mine, theirs) if cell.name.endswith("_bbl") else (theirs, mine)
+    ratio = mine.total / ref.total if ref.total else float("inf")
+    limit = GRADE["nodecap_limit"]
+    nodes = ", ".join(f"{n} {c:.2f}" for n, c in sorted(mine.nodes.items(), key=lambda kv: -kv[1]))
+    e_mine, e_other = _energy(checks), _energy(other_checks)
+    energy = ""
+    if e_mine and e_other:
+        e_bbl, e_cmos = (e_mine, e_other) if cell.name.endswith("_bbl") else (e_other, e_mine)
+        energy = f"; energy per input change BBL/CMOS {e_bbl / e_cmos:.2f} (reported, not graded)"
+    detail = (f"{mine.total:.2f} fF on {mine.count} internal nodes ({nodes}); x{ratio:.2f} the "
+              f"reference (limit x{limit}); BBL/CMOS {bbl.total / cmos.total:.2f} "
+              f"({bbl.cell} {bbl.total:.2f} fF, {cmos.cell} {cmos.total:.2f} fF){energy}")
+    return Check("internal_nodes", ratio <= limit, detail,
+                 data={"nodes": mine.nodes, "total_ff": mine.total, "reference_ff": ref.total,
+                       "bbl_over_cmos": bbl.total / cmos.total})
+
+
 def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty: Path | None) -> list[Check]:
     lvs_ok = any(c.name == "lvs" and c.passed for c in checks)
     lvs_net = out / f"{cell.name}_lvs.spice"
@@ -60,6 +99,8 @@ def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty: Path | No
         extra.append("branches")
     if lab == 4:
         extra.append("transistor_count")
+    if lab == 2 and cell.name in COUNTERPART:
+        extra.append("internal_nodes")
     if not lvs_ok:
         return [Check.not_run(n, "needs a layout that passes LVS") for n in extra]
     result = []
@@ -67,4 +108,6 @@ def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty: Path | No
         result.append(branch_structure(cell, lvs_net))
     if "transistor_count" in extra:
         result.append(transistor_count(cell, lvs_net))
+    if "internal_nodes" in extra:
+        result.append(internal_nodes(cell, out / f"{cell.name}_pex.spice", checks))
     return result

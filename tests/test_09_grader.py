@@ -114,3 +114,25 @@ def test_lab4_reference_passes_with_the_paper_count(verified, tmp_path):
     checks = _by_name(summary)
     assert summary["passed"], [c for c in summary["checks"] if not c["passed"]]
     assert checks["transistor_count"]["data"] == {"count": 6, "paper": 6}
+
+
+def test_lab2_reports_internal_node_capacitance_bbl_against_cmos(verified, tmp_path):
+    summary = grade.grade(2, ROOT / "cells" / "ha_bbl" / "ha_bbl.py", tmp_path)
+    assert summary["passed"], [c for c in summary["checks"] if not c["passed"]]
+    nodes = _by_name(summary)["internal_nodes"]
+    assert nodes["data"]["total_ff"] > 0 and nodes["data"]["bbl_over_cmos"] > 0
+    assert "BBL/CMOS" in nodes["detail"] and "BBL/CMOS" in (tmp_path / "report.md").read_text()
+
+
+def test_lab2_internal_node_check_fails_on_doubled_wiring(verified, built_gds, tmp_path):
+    """Scale every wiring capacitor of the reference by 2: the check must fail (limit 1.5)."""
+    import re
+    from obranch import cells, labchecks
+    from obranch.chain import cell_dir
+    pex = cell_dir("ha_bbl") / "ha_bbl_pex.spice"
+    doubled = re.sub(r"^(C\S+ \S+ \S+ )([0-9.]+)f", lambda m: f"{m.group(1)}{2 * float(m.group(2))}f",
+                     pex.read_text(), flags=re.M)
+    bad = tmp_path / "ha_bbl_pex.spice"
+    bad.write_text(doubled)
+    check = labchecks.internal_nodes(cells.get("ha_bbl"), bad, [])
+    assert check.passed is False and "x2.00 the reference" in check.detail

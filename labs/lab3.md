@@ -62,7 +62,7 @@ Each cell goes through the whole chain:
 
 1. **script**: it runs in the sandbox and writes one cell with the lab's name. No float literal
    appears outside the rules table.
-2. **magic_drc** and **klayout_drc**: zero errors with the cell placed between `tap_2` cells and
+2. **magic_drc** and **klayout_drc**: zero errors with the cell placed between `tap_3` cells and
    in a 3 x 3 abutment array (rows flipped, middle column mirrored).
 3. **lvs**: a unique match with the hand-written CDL, with equal pins.
 4. **devices**: only `nfet_01v8`/`pfet_01v8`, L = 0.15 um, W >= 0.42 um. The transistor count is

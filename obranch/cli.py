@@ -17,6 +17,10 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--out", default=None, help="report folder (default build/grade/lab<N>/...)")
     g.add_argument("--liberty", default=None, help="the student's Liberty file (lab 3)")
     g.add_argument("-j", "--jobs", type=int, default=None, help="parallel submissions (default: nproc)")
+    w = sub.add_parser("views", help="regenerate LEF, Liberty, Verilog specify, datasheets, kit report")
+    w.add_argument("cells", nargs="*", help="cell names (default: all)")
+    w.add_argument("--corners", nargs="+", default=None, help="corners (default: tt ss)")
+    w.add_argument("-j", "--jobs", type=int, default=None, help="parallel sessions (default: nproc)")
     s = sub.add_parser("stimulus", help="(re)write a cell's stimulus file in tests/cases/stim")
     s.add_argument("cells", nargs="+")
     args = ap.parse_args(argv)
@@ -26,6 +30,10 @@ def main(argv: list[str] | None = None) -> int:
         return verify_main(args.cells, args.jobs)
     if args.cmd == "grade":
         return _grade(args)
+    if args.cmd == "views":
+        from .corners import CI_CORNERS
+        from .views.generate import main as views_main
+        return views_main(args.cells, args.corners or list(CI_CORNERS), args.jobs)
     if args.cmd == "stimulus":
         from . import cells, stimulus
         for name in args.cells:

@@ -236,6 +236,52 @@ def _pwl_points(pin: str, start: tuple[int, ...], inputs: list[str], st: list[St
     return " ".join(f"{t:.6e} {x:.6g}" for t, x in pts)
 
 
+def canonical(netlist: Path, out: Path) -> Path:
+    """A copy of an extracted netlist with the elements of each subcircuit sorted by their text
+    and renamed in that order.  Magic writes the parasitic capacitors in a different order from
+    run to run; the order changes ngspice's sums in the last bits, and a committed table value
+    could flip in its last written digit.  Sorted, the bench is the same every time."""
+    lines = netlist.read_text().replace("\n+", " ").splitlines()
+    result, body = [], None
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            result.append(line)
+            body = []
+        elif low.startswith(".ends") and body is not None:
+            body.sort(key=lambda l: (l[0].upper(), l.split(None, 1)[1] if " " in l else ""))
+            count: dict[str, int] = {}
+            for l in body:
+                kind = l[0].upper()
+                count[kind] = count.get(kind, 0) + 1
+                result.append(f"{kind}{count[kind] - 1}_c " + (l.split(None, 1)[1] if " " in l else ""))
+            result.append(line)
+            body = None
+        elif body is not None and low and not low.startswith("*"):
+            body.append(_oriented(line.strip()))
+        else:
+            result.append(line)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(result) + "\n")
+    return out
+
+
+def _oriented(line: str) -> str:
+    """A capacitor with its two nodes in name order; a transistor with drain and source in name
+    order (and its ad/as, pd/ps with them): the same element however Magic wrote it."""
+    t = line.split()
+    if t[0][0] in "Cc" and len(t) >= 4 and t[2] < t[1]:
+        t[1], t[2] = t[2], t[1]
+    elif t[0][0] in "Xx" and len(t) >= 6 and "fet" in t[5] and t[3] < t[1]:
+        t[1], t[3] = t[3], t[1]
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+        t = t[:6] + [swap.get(x.split("=")[0], x.split("=")[0]) + "=" + x.split("=", 1)[1]
+                     if "=" in x else x for x in t[6:]]
+    if t[0][0] in "Xx" and len(t) >= 6 and "fet" in t[5]:
+        t = t[:6] + sorted(t[6:])
+    return " ".join(t)
+
+
 def _instance(subckt: str, order: list[str], ports: dict[str, str]) -> str:
     nets = []
     for p in order:
@@ -356,9 +402,10 @@ def simulate(netlist: Path, subckt: str, ports: dict[str, str], inputs: list[str
     states = stimulus.valid_states(inputs, valid)
     periods = {(si, li): period(corner, slew_list[si], loads[li] / loads[0] * CHAR["fanouts"][0])
                for si, li in points}
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = canonical(netlist, work / f"{subckt}_sorted.spice")
     text = deck(netlist, subckt, ports, inputs, outputs, start, st, states, corner,
                 slew_list, loads, points, periods)
-    work.mkdir(parents=True, exist_ok=True)
     sp = work / f"char_{corner}.sp"
     sp.write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -391,9 +438,10 @@ def simulate(netlist: Path, subckt: str, ports: dict[str, str], inputs: list[str
                     edge = "rise" if s.rising else "fall"
                     arc = f"{s.pin} {edge} -> {o} ({_side(s.side)})"
                     old = s.before[o] * vdd
-                    kind = ("never switches" if abs(v - old) <= CHAR["settled"] * vdd and old != want
-                            else "does not settle within the step" if old != want
-                            else "moves although the function says it holds")
+                    mid = CHAR["delay_level"] * vdd
+                    kind = ("moves although the function says it holds" if old == want
+                            else "never switches" if (v > mid) == (old > mid)
+                            else "does not settle within the step")
                     errors.append(f"{where}: arc {arc}: {o} {kind}: it is at {v:.3f} V at the end "
                                   f"of the step, the function gives {want:g} V "
                                   f"(slew {slew_list[si] / NS:g} ns, load {loads[li] / FF:g} fF)")

@@ -1,0 +1,114 @@
+"""Datasheet: one Markdown page per cell (cells/<cell>/datasheet.md) with a picture of the layout
+(a PNG rendered into build/views/<cell>/, linked, never committed), the function, pins,
+transistor count, area, and the extracted figures at tt beside ss at the stated table point."""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import klayout.lay as lay
+
+from .. import rules
+from ..corners import CHAR, CORNERS, FF, FJ, NW, PS
+from ..flow.characterise import FET, Result
+from ..flow.common import LYP, ROOT
+from .common import Paths, area, cell_box, fmt
+
+PIXELS_PER_UM = 150
+
+
+def render(gds: Path, png: Path) -> Path:
+    """A PNG of the cell in the kit's layer colours (KLayout, headless)."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    view.load_layer_props(str(LYP))
+    view.max_hier()
+    box = layout.top_cell().dbbox()
+    view.zoom_box(box)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), int(box.width() * PIXELS_PER_UM) + 1, int(box.height() * PIXELS_PER_UM) + 1)
+    return png
+
+
+def transistors(netlist: Path) -> dict[str, int]:
+    count: dict[str, int] = {}
+    for m in FET.finditer(netlist.read_text().replace("\n+", " ")):
+        model = re.search(r"sky130_fd_pr__(\w+)", m.group(0)).group(1)
+        count[model] = count.get(model, 0) + 1
+    return count
+
+
+def _corner(c: str) -> str:
+    _, vdd, temp = CORNERS[c]
+    return f"{c} ({fmt(temp)} C, {fmt(vdd)} V)"
+
+
+def write(cell, gds: Path, lvs: Path, results: dict[str, Result], paths: Paths) -> Path:
+    """results: corner -> Result for tt and ss (or any corners, tt first)."""
+    corners = list(results)
+    tt = results[corners[0]]
+    si, li = CHAR["ref_slew"], CHAR["ref_load"]
+    box = cell_box(gds)
+    fets = transistors(lvs)
+    png = render(gds, paths.png())
+    # the link is relative to the checkout's cell folder (also when writing a scratch copy)
+    link = Path(os.path.relpath(png, ROOT / "cells" / cell.name)).as_posix()
+    slew, load = tt.slews[si], tt.loads[li]
+    L = [f"# {cell.name}", "", cell.description, "",
+         f"![layout of {cell.name}]({link})", "",
+         f"*Layout picture: `{link}`, rendered by `make` (build/ is not committed).*", "",
+         "| | |", "|---|---|",
+         f"| lab | {cell.lab} |",
+         "| function | " + "; ".join(f"{o} = {cell.function[o]}" for o in cell.outputs) + " |",
+         f"| size | {box.width():.3f} um x {box.height():.3f} um = {fmt(area(gds))} um^2 "
+         f"({round(box.width() / rules.SITE_WIDTH)} sites of {fmt(rules.SITE_WIDTH)} um) |",
+         f"| transistors | {sum(fets.values())} (" + ", ".join(f"{n} {m}" for m, n in sorted(fets.items())) + ") |"]
+    if cell.kit:
+        L.append(f"| kit counterpart | {cell.kit} (measured beside it: reports/kit_comparison.md) |")
+    if cell.valid:
+        L.append(f"| valid inputs | `{cell.valid}` only: states and transitions outside it are never "
+                 "simulated and have no timing, power or leakage entry; the Liberty cell is "
+                 "dont_use, so synthesis does not pick it for other inputs |")
+    L += ["", "## Pins", "", "| pin | direction | layer | " +
+          " | ".join(f"C {c} (fF)" for c in corners) + " |", "|---|---|---|" + "---|" * len(corners)]
+    for p in cell.pins:
+        direction = "input" if p in cell.inputs else "output" if p in cell.outputs else \
+            ("power" if p == "vdd" else "ground")
+        layer = "met1" if p in ("vdd", "vss") else "li1"
+        caps = [fmt(max(results[c].pin_cap[p].values()) / FF, 3) if p in cell.inputs else "-"
+                for c in corners]
+        L.append(f"| {p} | {direction} | {layer} | " + " | ".join(caps) + " |")
+    L += ["", "Input capacitance: the charge the input source delivers over a full transition",
+          "of the pin, divided by the supply (larger of rise and fall), at the point below.", "",
+          f"## Timing and energy at input slew {fmt(slew / PS)} ps (20-80 %), load {fmt(load / FF)} fF", "",
+          f"Extracted netlist with parasitic C, ngspice; the load is {fmt(CHAR['fanouts'][li])} x the",
+          "estimated unit input capacitance (the Liberty files hold the whole grid).", "",
+          "| arc | output edge | " + " | ".join(f"delay {c} (ps)" for c in corners) + " | "
+          + " | ".join(f"transition {c} (ps)" for c in corners) + " | "
+          + " | ".join(f"energy {c} (fJ)" for c in corners) + " |",
+          "|---|---|" + "---|" * (3 * len(corners))]
+    for a in tt.arcs:
+        for edge in ("rise", "fall"):
+            row = {q: [] for q in ("delay", "transition", "energy")}
+            for c in corners:
+                arc = results[c].arc(a.output, a.pin, a.side)
+                for q, unit in (("delay", PS), ("transition", PS), ("energy", FJ)):
+                    row[q].append(fmt(arc.tables[edge][q][si][li] / unit, 3))
+            L.append(f"| {a.name()} | {edge} | " + " | ".join(row["delay"]) + " | "
+                     + " | ".join(row["transition"]) + " | " + " | ".join(row["energy"]) + " |")
+    L += ["", "Energy: everything the supply delivers over the arc's window, from just before the",
+          "input edge to just before the next one (a rise includes C_load V^2; the Liberty",
+          "internal energy is this minus C_load V^2 on a rise and all of it on a fall).", "",
+          "## Leakage", "", "| inputs | " + " | ".join(f"{c} (nW)" for c in corners) + " |",
+          "|---|" + "---|" * len(corners)]
+    for state in tt.leakage:
+        L.append(f"| {state} | " + " | ".join(fmt(results[c].leakage[state] / NW, 3) for c in corners) + " |")
+    L += ["", "Corners: " + "; ".join(_corner(c) for c in corners) + ". Generated by `make` "
+          "(`python3 -m obranch.cli views`) from the cell's script; do not edit."]
+    path = paths.datasheet()
+    path.write_text("\n".join(L) + "\n")
+    return path

@@ -6,8 +6,9 @@ netlist, a Verilog model and the project's rules table; a student writes one Pyt
 imports `klayout.db` and the table and writes one cell; obranch checks it.
 
 ```sh
-make          # set up (pip, pinned in pyproject.toml) and build + verify every reference cell
+make          # set up (pip, pinned in pyproject.toml), build + verify every reference cell, regenerate its views
 make test     # run the tests (what .ci/run calls)
+make corners  # also Liberty at ff 1.95 V, tt -40 C and tt 125 C (into build/views/, not committed)
 ```
 
 `make` prints one line per cell and writes `build/verify.md`; all generated files go to `build/`.
@@ -25,10 +26,40 @@ make test     # run the tests (what .ci/run calls)
 
 A later check that needs an earlier one is reported "not run" with the reason, never passed.
 
+## Views of every cell (`make`, or `python3 -m obranch.cli views [CELLS] [--corners tt ss]`)
+Regenerated from the verified build and committed next to the cell; `git diff --exit-code` is
+clean right after `make`.  Floats are written with 4 significant digits (Python `g`), LEF
+coordinates with 3 decimals (the 1 nm grid); the extracted netlist is put in a canonical order
+before simulation (Magic writes its capacitors in a varying order), so the files are byte-stable.
+
+| view | file | made by |
+|---|---|---|
+| characterisation | `build/views/<cell>/char_<corner>.json` | `obranch/flow/characterise.py`: one ngspice session per cell and corner on the extracted netlist with parasitic C; a walk over every switching input transition (side inputs sensitising; a non-unate cell shows both senses), each at 5 input slews x 6 loads (0.5..16 x the cell's estimated input capacitance, FO1..FO8 coverage checked against the measured one); delay 50-50 %, transition 20-80 %, supply and input charge by integrators, leakage per valid input state |
+| Liberty | `cells/<cell>/<cell>__tt.lib`, `__ss.lib`; `lib/obranch__tt.lib`, `__ss.lib` (all cells, for Yosys/ABC and OpenROAD) | `obranch/views/liberty.py`; read back with liberty-parser; cells with a valid-input domain are `dont_use` |
+| LEF | `cells/<cell>/<cell>.lef`, site `lib/obranch_site.lef` | `obranch/views/lef.py`: CLASS CORE on site `obranch` (0.46 x 3.40 um), SYMMETRY X Y, li1 pins, vdd/vss POWER/GROUND on met1, OBS for the rest |
+| Verilog | the numbers in `cells/<cell>/<cell>.v`'s specify block | `obranch/views/specify.py`: worst cell_rise/cell_fall from the tt Liberty at the stated point |
+| datasheet | `cells/<cell>/datasheet.md` (+ `build/views/<cell>/<cell>.png`) | `obranch/views/datasheet.py` |
+| kit comparison | `reports/kit_comparison.md` | `obranch/views/kitcompare.py`: the kit cell cut from the kit GDS, extracted by the same Magic deck, measured by the same bench in the same run |
+
+Energy convention: a transition's energy is what the supply delivers from just before its input
+edge to just before the next edge.  Liberty internal energy = that minus C_load V^2 for an output
+rise, all of it for a fall; tools add 1/2 C V^2 per toggle as switching energy.
+
+Stated table point (datasheet, specify block): input slew 0.12 ns, load = 4 x unit (FO4).
+Settings: `obranch/corners.py` (`CHAR`, `VIEWS`).  Checks in `tests/test_08_views.py`: committed
+views equal regenerated ones; every arc re-simulated at three table points within 10 %
+(`obranch.views.liberty.liberty_arc_check`); LEF pins equal the layout's pin shapes as OpenROAD
+reads them; OpenSTA reads every Liberty file and times a path through each lab-1 cell; Yosys/ABC
+maps onto `lib/obranch__tt.lib` (with `abc -script +strash;map`: the library has no buffer,
+which ABC's default `&nf` mapper needs); a moved LEF pin and a halved Liberty delay are caught;
+a cell whose output never switches stops with an error naming the arc and the corner.
+A changed cell needs `make` (and its regenerated views committed) or this test fails.
+
 ## Layout of the project
 - `obranch/rules.py`: the rules table (every layer and dimension, tagged with its kit rule) and
   the slice template. The only project file a cell script may import.
 - `obranch/corners.py`: run settings that are not dimensions (corners, periods, limits).
+- `obranch/views/`: the views of a cell (Liberty, LEF, specify, datasheet, kit comparison).
 - `obranch/flow/`: one module per tool (build sandbox, context, magic, klayout_drc, lvs, devices,
   spice, verilog).
 - `cells/<name>/`: one folder per cell: reference script, `cell.json`, CDL, Verilog.

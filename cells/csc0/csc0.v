@@ -5,8 +5,8 @@
 module csc0 (input C0, input C1, input CI, output Y);
   assign Y = (C0 & ~C1) ? 1'bx : ~(C0 | (C1 & CI));
   specify
-    (C0 => Y) = (0.05, 0.05);
-    (C1 => Y) = (0.05, 0.05);
-    (CI => Y) = (0.05, 0.05);
+    (C0 => Y) = (0.207, 0.094);
+    (C1 => Y) = (0.122, 0.132);
+    (CI => Y) = (0.217, 0.131);
   endspecify
 endmodule

@@ -4,8 +4,8 @@
 module csc0_cmos (input C0, input C1, input CI, output Y);
   assign Y = ~(C0 | (C1 & CI));
   specify
-    (C0 => Y) = (0.05, 0.05);
-    (C1 => Y) = (0.05, 0.05);
-    (CI => Y) = (0.05, 0.05);
+    (C0 => Y) = (0.197, 0.091);
+    (C1 => Y) = (0.200, 0.130);
+    (CI => Y) = (0.214, 0.129);
   endspecify
 endmodule

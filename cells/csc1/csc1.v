@@ -5,10 +5,10 @@
 module csc1 (input A0, input A1, input B0, input B1, input CI, output Y);
   assign Y = ((A0 & ~A1) | (B0 & ~B1)) ? 1'bx : ~(A0 | (A1 & (B0 | (B1 & CI))));
   specify
-    (A0 => Y) = (0.05, 0.05);
-    (A1 => Y) = (0.05, 0.05);
-    (B0 => Y) = (0.05, 0.05);
-    (B1 => Y) = (0.05, 0.05);
-    (CI => Y) = (0.05, 0.05);
+    (A0 => Y) = (0.424, 0.151);
+    (A1 => Y) = (0.168, 0.274);
+    (B0 => Y) = (0.436, 0.228);
+    (B1 => Y) = (0.315, 0.272);
+    (CI => Y) = (0.405, 0.274);
   endspecify
 endmodule

@@ -3,6 +3,6 @@
 module inv_1 (input A, output Y);
   assign Y = ~A;
   specify
-    (A => Y) = (0.05, 0.05);
+    (A => Y) = (0.112, 0.087);
   endspecify
 endmodule

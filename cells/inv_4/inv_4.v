@@ -3,6 +3,6 @@
 module inv_4 (input A, output Y);
   assign Y = ~A;
   specify
-    (A => Y) = (0.05, 0.05);
+    (A => Y) = (0.110, 0.085);
   endspecify
 endmodule

@@ -3,8 +3,8 @@
 module maj3i_bbl (input A, input B, input C, output Y);
   assign Y = ~((A & B) | (B & C) | (A & C));
   specify
-    (A => Y) = (0.05, 0.05);
-    (B => Y) = (0.05, 0.05);
-    (C => Y) = (0.05, 0.05);
+    (A => Y) = (0.391, 0.192);
+    (B => Y) = (0.386, 0.183);
+    (C => Y) = (0.362, 0.180);
   endspecify
 endmodule

@@ -3,7 +3,7 @@
 module nand2 (input A, input B, output Y);
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.05, 0.05);
-    (B => Y) = (0.05, 0.05);
+    (A => Y) = (0.124, 0.117);
+    (B => Y) = (0.117, 0.118);
   endspecify
 endmodule

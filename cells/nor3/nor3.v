@@ -3,8 +3,8 @@
 module nor3 (input A, input B, input C, output Y);
   assign Y = ~(A | B | C);
   specify
-    (A => Y) = (0.05, 0.05);
-    (B => Y) = (0.05, 0.05);
-    (C => Y) = (0.05, 0.05);
+    (A => Y) = (0.287, 0.101);
+    (B => Y) = (0.279, 0.098);
+    (C => Y) = (0.252, 0.092);
   endspecify
 endmodule

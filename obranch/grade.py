@@ -98,6 +98,7 @@ WHAT = {
     "branches": "branch-based: NMOS/PMOS stacks meet only at outputs",
     "transistor_count": "transistor count against the paper's",
     "internal_nodes": "wiring capacitance of the internal nodes, against the reference",
+    "liberty_arc": "your Liberty file agrees with the layout re-simulated at table points (10 %)",
 }
 
 

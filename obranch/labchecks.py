@@ -1,7 +1,7 @@
 """Lab-specific checks of the grader, run after the common chain when the layout is sound.
 
 lab 1: none beyond the chain.  lab 2: branch structure and internal-node capacitance.
-lab 3: the submitted Liberty re-simulated at one table point.  lab 4: transistor counts."""
+lab 3: the submitted Liberty re-simulated at table points.  lab 4: transistor counts."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -91,7 +91,21 @@ def internal_nodes(cell: Cell, pex: Path, checks: list[Check]) -> Check:
                        "bbl_over_cmos": bbl.total / cmos.total})
 
 
-def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty: Path | None) -> list[Check]:
+def liberty(cell: Cell, out: Path, path: Path | None) -> Check:
+    """Lab 3: the student's Liberty (tt) is re-simulated on the extracted layout at table points;
+    every arc within 10 % (see obranch.views.liberty.liberty_arc_check)."""
+    from .views.liberty import liberty_arc_check
+    if path is None:
+        return Check("liberty_arc", False, "lab 3 asks for your tt Liberty file too "
+                                           "(obranch grade 3 SCRIPT --liberty FILE)")
+    if not Path(path).exists():
+        return Check("liberty_arc", False, f"{path}: no such Liberty file")
+    work = out / "liberty_check"
+    work.mkdir(exist_ok=True)
+    return liberty_arc_check(cell, out / f"{cell.name}_pex.spice", Path(path), "tt", work)
+
+
+def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty_path: Path | None) -> list[Check]:
     lvs_ok = any(c.name == "lvs" and c.passed for c in checks)
     lvs_net = out / f"{cell.name}_lvs.spice"
     extra: list[str] = []
@@ -101,6 +115,8 @@ def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty: Path | No
         extra.append("transistor_count")
     if lab == 2 and cell.name in COUNTERPART:
         extra.append("internal_nodes")
+    if lab == 3:
+        extra.append("liberty_arc")
     if not lvs_ok:
         return [Check.not_run(n, "needs a layout that passes LVS") for n in extra]
     result = []
@@ -110,4 +126,6 @@ def run(lab: int, cell: Cell, out: Path, checks: list[Check], liberty: Path | No
         result.append(transistor_count(cell, lvs_net))
     if "internal_nodes" in extra:
         result.append(internal_nodes(cell, out / f"{cell.name}_pex.spice", checks))
+    if "liberty_arc" in extra:
+        result.append(liberty(cell, out, liberty_path))
     return result

@@ -136,3 +136,18 @@ def test_lab2_internal_node_check_fails_on_doubled_wiring(verified, built_gds, t
     bad.write_text(doubled)
     check = labchecks.internal_nodes(cells.get("ha_bbl"), bad, [])
     assert check.passed is False and "x2.00 the reference" in check.detail
+
+
+def test_lab3_liberty_delay_halved_fails_the_liberty_check(verified, tmp_path):
+    """The lab-3 reference with the first cell_rise table of its own tt Liberty halved."""
+    from obranch.views.damage import halve_delay
+    lib = ROOT / "cells" / "maj3i_bbl" / "maj3i_bbl__tt.lib"
+    bad = tmp_path / "maj3i_bbl__tt.lib"
+    halve_delay(lib, bad)
+    summary = grade.grade(3, ROOT / "cells" / "maj3i_bbl" / "maj3i_bbl.py", tmp_path / "bad", bad)
+    checks = _by_name(summary)
+    assert not summary["passed"] and checks["liberty_arc"]["passed"] is False
+    assert "-50 %" in checks["liberty_arc"]["detail"]
+    assert all(c["passed"] for c in summary["checks"] if c["name"] != "liberty_arc")
+    good = grade.grade(3, ROOT / "cells" / "maj3i_bbl" / "maj3i_bbl.py", tmp_path / "good", lib)
+    assert good["passed"], [c for c in good["checks"] if not c["passed"]]

@@ -38,7 +38,7 @@ def regenerated(verified, tmp_path_factory):
     root = tmp_path_factory.mktemp("regenerated")
     t0 = time.time()
     bad = generate(None, CI_CORNERS, None, root, log=lambda line: print(line, flush=True))
-    print(f"views regenerated in {time.time() - t0:.1f} s on {os.cpu_count()} processes")
+    print(f"views regenerated in {time.time() - t0:.1f} s on {len(os.sched_getaffinity(0))} processes")
     return root, bad
 
 
@@ -104,7 +104,7 @@ def _arc_check(name: str):
 
 @pytest.fixture(scope="session")
 def arc_checks(verified):
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         return dict(zip(LOGIC, pool.map(_arc_check, LOGIC)))
 
 

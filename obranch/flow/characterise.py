@@ -327,7 +327,9 @@ def deck(netlist: Path, subckt: str, ports: dict[str, str], inputs: list[str], o
         lines += _integrator(f"c_{p}", f"v{p}")
     for o in outputs:
         lines.append(f"Cl_{o} {o} 0 {loads[first[1]]:.6e}")
-    ctl = [".control", "set noaskquit"]
+    # ngspice runs its BSIM4 models on two OpenMP threads unless told otherwise (OMP_NUM_THREADS
+    # is not enough); with one session per core their spin-waits slow every session many times
+    ctl = [".control", "set noaskquit", "set num_threads=1"]
     for n, state in enumerate(states):
         ctl += [f"alter @v{p}[pwl] = [ 0 {b * vdd:.6g} 1 {b * vdd:.6g} ]" for p, b in zip(inputs, state)]
         ctl += ["op", f'echo "OBRANCH-STATE {n}"', "print i(vvdd)"]

@@ -67,7 +67,7 @@ def generate(names: list[str] | None = None, corners=CI_CORNERS, jobs: int | Non
     all_cells = registry.all_cells()
     names = names or [c.name for c in all_cells]
     cells = [registry.get(n) for n in names]
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     errors: dict[str, list[str]] = {n: [] for n in names}
     built = {}
     for c in cells:

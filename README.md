@@ -9,6 +9,7 @@ imports `klayout.db` and the table and writes one cell; obranch checks it.
 make          # set up (pip, pinned in pyproject.toml), build + verify every reference cell, regenerate its views
 make test     # run the tests (what .ci/run calls)
 make corners  # also Liberty at ff 1.95 V, tt -40 C and tt 125 C (into build/views/, not committed)
+make block    # place, route and check obranch_block, a block using every cell (build/block/report.md)
 ```
 
 `make` prints one line per cell and writes `build/verify.md`; all generated files go to `build/`.
@@ -17,6 +18,10 @@ make corners  # also Liberty at ff 1.95 V, tt -40 C and tt 125 C (into build/vie
 | check | tool | passes when |
 |---|---|---|
 | script | sandboxed Python | the script writes exactly one cell with the lab's name |
+| literals | AST scan | no float literal: every dimension comes from the rules table |
+| template | klayout.db | boundary 3.40 um tall on the site grid, rails, contacted taps (contacts on the site grid), li1 pins, met2 on its tracks, nothing nearer a side than half its spacing rule |
+| pin_access | klayout.db | every pin offers a router an mcon + met1 pad on a met1 track, clear of the cell's own met1 |
+| kit_xor | KLayout XOR | diff, poly, li1 and met1 differ from every sky130_fd_sc_hd cell of the same width |
 | magic_drc | Magic 8.3 `drc(full)` | 0 errors on the cell between `tap_3` cells and in a 3 x 3 array (rows flipped, middle column mirrored) |
 | klayout_drc | kit deck `sky130A_mr.drc`, feol + beol + offgrid | 0 errors, same layout |
 | lvs | Magic extraction + netgen | unique match with the hand-written CDL, pins equal |
@@ -55,13 +60,38 @@ which ABC's default `&nf` mapper needs); a moved LEF pin and a halved Liberty de
 a cell whose output never switches stops with an error naming the arc and the corner.
 A changed cell needs `make` (and its regenerated views committed) or this test fails.
 
+## Grading a student (`obranch grade LAB SCRIPT`, or `obranch grade LAB FOLDER/` for a class)
+The script runs in a sandbox (its own folder holding only itself and the rules table, time,
+memory and file-size limits, no reads or writes elsewhere, no processes, no network) and must
+write exactly one cell of the lab.  Then every check above, plus the lab's own: lab 1, 2 and 4
+branch structure (no inner node shared between branches); lab 2 internal-node capacitance against
+the reference, with the BBL/CMOS ratio; lab 3 the student's tt Liberty (`--liberty FILE`)
+re-simulated at table points within 10 %; lab 4 the transistor count against the paper's.
+Area, mean delay and mean energy per input change come as ratios to the reference cell at tt.
+Output in `build/grade/lab<N>/<script>/` (or `--out`): `report.md` (a row per check, a rule, a
+sentence and a location in the student's own coordinates for every DRC error), `report.json`,
+`junit.xml`, `layout.png` with the DRC errors marked.  Exit code 0 only if every check passes.
+A folder is graded on all cores, with `summary.md`.  Handouts: `labs/lab<N>.md`.
+
+## The library in a block (`make block`)
+`block/obranch_block.v`: a 4-bit carry-select adder (ripple halves, nand2 muxes, csc0) and one
+instance of every other cell, checked first on the cells' Verilog models for all 512 inputs
+(`block/tb_block.v`).  OpenROAD (`block/pnr.tcl`) floorplans it on the obranch site with the
+kit's tech LEF and the cells' LEF and tt Liberty, places, fills with `fill_1`, builds the power
+grid (met1 rails, met4 straps), routes on li1-met3; Magic merges the DEF with the cells' GDS
+built in the same run; Magic DRC (full) and the KLayout deck run on the merged GDS; netgen
+compares its extraction with the routed netlist and the cells' CDL; OpenSTA times it at tt and
+ss (`block/constraints.sdc`).  Report and picture: `build/block/report.md`.
+
 ## Layout of the project
 - `obranch/rules.py`: the rules table (every layer and dimension, tagged with its kit rule) and
   the slice template. The only project file a cell script may import.
 - `obranch/corners.py`: run settings that are not dimensions (corners, periods, limits).
 - `obranch/views/`: the views of a cell (Liberty, LEF, specify, datasheet, kit comparison).
-- `obranch/flow/`: one module per tool (build sandbox, context, magic, klayout_drc, lvs, devices,
-  spice, verilog).
+- `obranch/flow/`: one module per tool (build sandbox, context, template and pin access, kitxor,
+  magic, klayout_drc, lvs, devices, spice, verilog, characterise, nodecap).
+- `obranch/chain.py`, `verify.py`: the chain of checks of a cell, and all cells in parallel;
+  `grade.py`, `labchecks.py`: the grader; `block.py`: the block flow; `damage.py`: damaged copies.
 - `cells/<name>/`: one folder per cell: reference script, `cell.json`, CDL, Verilog.
 - `tests/cases/`: inputs the project writes (stimulus, bad scripts, damaged cases).
 

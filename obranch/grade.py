@@ -187,7 +187,7 @@ def grade_folder(lab: int, folder: Path, out: Path | None = None, jobs: int | No
     subs = sorted(Path(folder).glob("*.py"))
     if not subs:
         raise ValueError(f"{folder}: no submissions (*.py)")
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     log(f"grading {len(subs)} submissions for lab {lab} on {jobs} processes")
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:

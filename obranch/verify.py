@@ -36,7 +36,7 @@ def verify(names: list[str], jobs: int | None = None, log=print,
            scripts: dict | None = None) -> dict[str, list[Check]]:
     """Check cells; scripts maps a cell name to a script to use instead of its reference."""
     scripts = scripts or {}
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     names = names or [c.name for c in registry.all_cells()]
     results: dict[str, list[Check]] = {}
     t0 = time.time()

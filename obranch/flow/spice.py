@@ -63,7 +63,7 @@ def functional(netlist: Path, name: str, inputs: list[str], outputs: list[str],
     for pin in outputs:
         lines.append(f"Cload_{pin} {pin} 0 {FUNCTION['load_ff']}f")
     probes = " ".join([f"v({p})" for p in outputs] + ["i(Vvdd)"])
-    lines += [f".tran {step:.3e} {tstop:.4e}", ".control", "run", f"linearize {probes}",
+    lines += [f".tran {step:.3e} {tstop:.4e}", ".control", "set num_threads=1", "run", f"linearize {probes}",
               f"wrdata {check_name}.dat {probes}", 'echo "OBRANCH-DONE"', ".endc", ".end"]
     try:
         ngspice("\n".join(lines) + "\n", work, check_name)
@@ -142,7 +142,7 @@ def dc_rails(netlist: Path, name: str, work: Path) -> Check:
         return Check("dc", False, f"the extracted cell has pins {pins}, not separate vdd and vss")
     _, vdd, _ = CORNERS["tt"]
     deck = "\n".join([f"* DC test of {name}", instance(netlist, name), f"Vvdd vdd 0 {vdd}",
-                      "Vvss vss 0 0", ".control", "op", "print i(Vvdd)", 'echo "OBRANCH-DONE"',
+                      "Vvss vss 0 0", ".control", "set num_threads=1", "op", "print i(Vvdd)", 'echo "OBRANCH-DONE"',
                       ".endc", ".end"]) + "\n"
     try:
         out = ngspice(deck, work, "dc")

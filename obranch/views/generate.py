@@ -20,6 +20,7 @@ from ..chain import cell_dir
 from ..corners import CHAR, CI_CORNERS
 from ..flow import characterise as char
 from ..flow.common import ROOT, ToolError
+from ..flow.devices import read_devices
 from . import datasheet, kitcompare, lef, liberty, specify
 from .common import VIEW_BUILD, Paths, area, kit_report, library, site_lef
 
@@ -139,9 +140,12 @@ def generate(names: list[str] | None = None, corners=CI_CORNERS, jobs: int | Non
             entries = []
             for c in kit_cells:
                 res, kit_area, outputs = results["kit", c.name, "tt"]
+                kit_pex = VIEW_BUILD / c.name / "kit_tt" / f"{c.kit}_pex.spice"
                 entries.append({"cell": c.name, "kit": c.kit, "area": area(built[c.name][0]),
                                  "kit_area": kit_area, "ours": results["cell", c.name, "tt"],
-                                 "theirs": res, "outputs": outputs})
+                                 "theirs": res, "outputs": outputs,
+                                 "count": len(read_devices(built[c.name][1])),
+                                 "kit_count": len(read_devices(kit_pex))})
             kitcompare.report(entries, kit_report(root))
     _timing(seconds, results, time.time() - t0, jobs)
     bad = {n: e for n, e in errors.items() if e}

@@ -117,7 +117,7 @@ def summary(res: Result, outputs: list[str] | None = None) -> dict[str, float]:
             "leakage": sum(res.leakage.values()) / len(res.leakage)}
 
 
-ROWS = (("area", "area (um^2)", 1), ("delay_max", "worst delay (ps)", PS),
+ROWS = (("count", "transistors", 1), ("area", "area (um^2)", 1), ("delay_max", "worst delay (ps)", PS),
         ("delay_mean", "mean delay (ps)", PS), ("energy", "energy per transition (fJ)", FJ),
         ("cap", "largest input capacitance (fF)", FF), ("leakage", "mean leakage (nW)", NW))
 
@@ -141,11 +141,19 @@ def report(entries: list[dict], path: Path) -> Path:
         ours = summary(e["ours"])
         theirs = summary(e["theirs"], [k for k, _ in e["outputs"].values()])
         ours["area"], theirs["area"] = e["area"], e["kit_area"]
+        ours["count"], theirs["count"] = e["count"], e["kit_count"]
         load = fmt(e["ours"].loads[li] / FF)
         for key, label, unit in ROWS:
             a, b = ours[key] / unit, theirs[key] / unit
             L.append(f"| {e['cell']} | {e['kit']} | {load} | {label} | {fmt(a, 3)} | {fmt(b, 3)} | "
                      f"{fmt(a / b, 3) if b else '-'} |")
+    inverted = [(e["cell"], e["kit"], o, k) for e in entries for o, (k, inv) in e["outputs"].items() if inv]
+    if inverted:
+        L += ["", "Polarity: these outputs are the complement of the kit cell's, so the two are not",
+              "drop-in replacements; each pair is measured arc for arc (the same input edge, the",
+              "output edge each cell really makes), and a non-inverting use of the obranch cell would",
+              "add an inverter stage that the numbers above do not include:", ""]
+        L += [f"- {c} `{o}` = NOT {kit} `{k}`" for c, kit, o, k in inverted]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path

@@ -4,42 +4,47 @@ transistor count, area, and the extracted figures at tt beside ss at the stated 
 from __future__ import annotations
 
 import os
-import re
 from pathlib import Path
-
-import klayout.db as kdb
-import klayout.lay as lay
 
 from .. import rules
 from ..corners import CHAR, CORNERS, FF, FJ, NW, PS
-from ..flow.characterise import FET, Result
-from ..flow.common import LYP, ROOT
+from ..chain import cell_dir
+from ..flow import nodecap
+from ..flow.characterise import Result
+from ..flow.common import ROOT
+from ..flow.devices import read_devices
+from ..picture import render
 from .common import Paths, area, cell_box, fmt
-
-PIXELS_PER_UM = 150
-
-
-def render(gds: Path, png: Path) -> Path:
-    """A PNG of the cell in the kit's layer colours (KLayout, headless)."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    view = lay.LayoutView()
-    view.show_layout(layout, False)
-    view.load_layer_props(str(LYP))
-    view.max_hier()
-    box = layout.top_cell().dbbox()
-    view.zoom_box(box)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), int(box.width() * PIXELS_PER_UM) + 1, int(box.height() * PIXELS_PER_UM) + 1)
-    return png
-
+from .kitcompare import summary
 
 def transistors(netlist: Path) -> dict[str, int]:
     count: dict[str, int] = {}
-    for m in FET.finditer(netlist.read_text().replace("\n+", " ")):
-        model = re.search(r"sky130_fd_pr__(\w+)", m.group(0)).group(1)
+    for d in read_devices(netlist):
+        model = d["model"].replace("sky130_fd_pr__", "")
         count[model] = count.get(model, 0) + 1
     return count
+
+
+def lab_rows(cell) -> list[str]:
+    """The lab's own datasheet lines: lab 4 the paper's transistor count; lab 2 the internal-node
+    capacitance and the energy per transition, branch-based against static CMOS."""
+    from ..labchecks import COUNTERPART, PAPER_COUNTS
+    rows = []
+    if cell.name in PAPER_COUNTS:
+        rows.append(f"| the paper's count (Table I) | {PAPER_COUNTS[cell.name]} transistors |")
+    other = COUNTERPART.get(cell.name)
+    if other:
+        caps = {n: nodecap.read(cell_dir(n) / f"{n}_pex.spice", n) for n in (cell.name, other)}
+        bbl, cmos = sorted(caps, key=lambda n: not n.endswith("_bbl"))
+        rows.append(f"| internal nodes | {nodecap.compare(caps[bbl], caps[cmos]).line()} (BBL / CMOS, "
+                    "extracted wiring C) |")
+        data = {n: Paths(n).data("tt") for n in (bbl, cmos)}
+        if all(p.exists() for p in data.values()):
+            e = {n: summary(Result.load(p))["energy"] for n, p in data.items()}
+            rows.append(f"| energy per transition, tt | {bbl} {fmt(e[bbl] / FJ, 3)} fJ, {cmos} "
+                        f"{fmt(e[cmos] / FJ, 3)} fJ; ratio {fmt(e[bbl] / e[cmos], 3)} (BBL / CMOS, mean "
+                        "over every arc and edge at the stated point; reported, not graded) |")
+    return rows
 
 
 def _corner(c: str) -> str:
@@ -55,6 +60,7 @@ def write(cell, gds: Path, lvs: Path, results: dict[str, Result], paths: Paths) 
     box = cell_box(gds)
     fets = transistors(lvs)
     png = render(gds, paths.png())
+    extra = lab_rows(cell)
     # the link is relative to the checkout's cell folder (also when writing a scratch copy)
     link = Path(os.path.relpath(png, ROOT / "cells" / cell.name)).as_posix()
     slew, load = tt.slews[si], tt.loads[li]
@@ -67,6 +73,7 @@ def write(cell, gds: Path, lvs: Path, results: dict[str, Result], paths: Paths) 
          f"| size | {box.width():.3f} um x {box.height():.3f} um = {fmt(area(gds))} um^2 "
          f"({round(box.width() / rules.SITE_WIDTH)} sites of {fmt(rules.SITE_WIDTH)} um) |",
          f"| transistors | {sum(fets.values())} (" + ", ".join(f"{n} {m}" for m, n in sorted(fets.items())) + ") |"]
+    L += extra
     if cell.kit:
         L.append(f"| kit counterpart | {cell.kit} (measured beside it: reports/kit_comparison.md) |")
     if cell.valid:

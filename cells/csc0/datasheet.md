@@ -12,6 +12,7 @@ Carry-select box CS-C0, branch-based, one stage: Y is the complement of the carr
 | function | Y = !(C0|(C1&CI)) |
 | size | 2.300 um x 3.400 um = 7.82 um^2 (5 sites of 0.46 um) |
 | transistors | 6 (3 nfet_01v8, 3 pfet_01v8) |
+| the paper's count (Table I) | 6 transistors |
 | valid inputs | `C0 <= C1` only: states and transitions outside it are never simulated and have no timing, power or leakage entry; the Liberty cell is dont_use, so synthesis does not pick it for other inputs |
 
 ## Pins

@@ -12,6 +12,7 @@ Carry-select box CS-C1, branch-based, one stage: Y is the complement of the carr
 | function | Y = !(A0|(A1&(B0|(B1&CI)))) |
 | size | 4.140 um x 3.400 um = 14.08 um^2 (9 sites of 0.46 um) |
 | transistors | 12 (6 nfet_01v8, 6 pfet_01v8) |
+| the paper's count (Table I) | 12 transistors |
 | valid inputs | `A0 <= A1 and B0 <= B1` only: states and transitions outside it are never simulated and have no timing, power or leakage entry; the Liberty cell is dont_use, so synthesis does not pick it for other inputs |
 
 ## Pins

@@ -12,6 +12,7 @@ Carry-select box CS-C1 in conventional static CMOS, three stages: AOI21 (lower s
 | function | Y = !(A0|(A1&(B0|(B1&CI)))) |
 | size | 5.980 um x 3.400 um = 20.33 um^2 (13 sites of 0.46 um) |
 | transistors | 14 (7 nfet_01v8, 7 pfet_01v8) |
+| the paper's count (Table I) | 18 transistors |
 | valid inputs | `A0 <= A1 and B0 <= B1` only: states and transitions outside it are never simulated and have no timing, power or leakage entry; the Liberty cell is dont_use, so synthesis does not pick it for other inputs |
 
 ## Pins

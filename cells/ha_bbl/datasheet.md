@@ -12,6 +12,8 @@ Half adder, branch-based: input inverters, SUM = A xor B as two NMOS and two PMO
 | function | SUM = A^B; COUT = A&B |
 | size | 5.520 um x 3.400 um = 18.77 um^2 (12 sites of 0.46 um) |
 | transistors | 16 (8 nfet_01v8, 8 pfet_01v8) |
+| internal nodes | internal-node capacitance: ha_bbl 3.676 fF on 7 internal nodes, ha_cmos 3.048 fF on 5 internal nodes; ratio 1.21 (BBL / CMOS, extracted wiring C) |
+| energy per transition, tt | ha_bbl 75.2 fJ, ha_cmos 78.8 fJ; ratio 0.954 (BBL / CMOS, mean over every arc and edge at the stated point; reported, not graded) |
 | kit counterpart | sky130_fd_sc_hd__ha_1 (measured beside it: reports/kit_comparison.md) |
 
 ## Pins

@@ -19,6 +19,7 @@ CASES = {
     "huge_cell.py": "is too large",
     "writes_outside.py": "tried to write outside its folder",
     "reads_project.py": "tried to read a file outside its folder",
+    "cell_write_outside.py": "tried to write outside its folder",
     "bad_import.py": "imports os",
     "not_python.py": "is not valid Python",
     "empty_file.py": "the file is empty",

@@ -3,7 +3,7 @@
 The script is untrusted: it runs in a fresh folder holding only itself and the rules table, in its
 own process with time, memory and file-size limits, under an audit hook that refuses reads
 outside its folder and Python's own library, writes outside its folder (KLayout's own
-Layout.write and Layout.read included), subprocesses and sockets.  Every way a
+read and write of layouts and cells included), subprocesses and sockets.  Every way a
 script can go wrong ends in a failing Check with a one-line reason, never in a traceback of ours.
 """
 from __future__ import annotations
@@ -59,16 +59,15 @@ def _hook(event, args):
         _deny("tried to use the network")
 sys.addaudithook(_hook)
 import klayout.db as _kdb
-_write = _kdb.Layout.write
-def _checked_write(self, path, *a):
-    if not _inside(path): _deny("tried to write outside its folder: " + str(path))
-    return _write(self, path, *a)
-_kdb.Layout.write = _checked_write
-_read = _kdb.Layout.read
-def _checked_read(self, path, *a):
-    if not _inside(path): _deny("tried to read a file outside its folder: " + str(path))
-    return _read(self, path, *a)
-_kdb.Layout.read = _checked_read
+def _guarded(cls, method, what):
+    original = getattr(cls, method)
+    def checked(self, path, *a):
+        if not _inside(path): _deny(what + str(path))
+        return original(self, path, *a)
+    setattr(cls, method, checked)
+for _cls in (_kdb.Layout, _kdb.Cell):
+    _guarded(_cls, "write", "tried to write outside its folder: ")
+    _guarded(_cls, "read", "tried to read a file outside its folder: ")
 sys.argv = [sys.argv[1]]
 runpy.run_path(sys.argv[0], run_name="__main__")
 """

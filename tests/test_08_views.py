@@ -78,9 +78,18 @@ def test_committed_views_equal_regenerated(regenerated, name):
 
 def test_shared_views_equal_regenerated(regenerated):
     root, _ = regenerated
-    files = [site_lef(), kit_report()] + [library(k) for k in CI_CORNERS]
+    files = [site_lef(), kit_report(), ROOT / "reports" / "lab_comparison.md"] + \
+        [library(k) for k in CI_CORNERS]
     problems = [why for f in files if (why := _same(f, root / f.relative_to(ROOT)))]
     assert not problems, "\n".join(problems)
+
+
+def test_lab_report_holds_every_lab_group():
+    text = (ROOT / "reports" / "lab_comparison.md").read_text()
+    for lab in ("Lab 2", "Lab 3", "Lab 4: Carry-select box CS-C0", "Lab 4: Carry-select box CS-C1"):
+        assert f"## {lab}" in text
+    assert "| maj3i_bbl | maj3i_mirror | sky130_fd_sc_hd__maj3_1 |" in text
+    assert "internal-node wiring C" in text and "the paper's count" in text
 
 
 def test_comparison_catches_a_changed_view(regenerated, tmp_path):

@@ -21,7 +21,7 @@ from ..corners import CHAR, CI_CORNERS
 from ..flow import characterise as char
 from ..flow.common import ROOT, ToolError
 from ..flow.devices import read_devices
-from . import datasheet, kitcompare, lef, liberty, specify
+from . import datasheet, kitcompare, labreport, lef, liberty, specify
 from .common import VIEW_BUILD, Paths, area, kit_report, library, site_lef
 
 
@@ -56,6 +56,22 @@ def _task(kind: str, name: str, corner: str):
     except Exception as e:  # a crash of ours must not stop the other sessions
         return kind, name, corner, None, f"{e.__class__.__name__}: {e}\n{traceback.format_exc()}", \
             time.time() - t0
+
+
+def _lab_report(all_cells, built, results, root: Path) -> None:
+    """reports/lab_comparison.md from this run's tt results (see labreport)."""
+    ours, kits = {}, {}
+    for c in all_cells:
+        if ("cell", c.name, "tt") in results and c.name in built:
+            ours[c.name] = {"res": results["cell", c.name, "tt"], "area": area(built[c.name][0]),
+                            "count": len(read_devices(built[c.name][1]))}
+        if ("kit", c.name, "tt") in results and c.kit not in kits:
+            res, kit_area, outputs = results["kit", c.name, "tt"]
+            kit_pex = VIEW_BUILD / c.name / "kit_tt" / f"{c.kit}_pex.spice"
+            kits[c.kit] = {"res": res, "area": kit_area, "count": len(read_devices(kit_pex)),
+                           "outputs": [k for k, _ in outputs.values()],
+                           "inverted": any(inv for _, inv in outputs.values())}
+    labreport.write(ours, kits, root / "reports" / "lab_comparison.md")
 
 
 def generate(names: list[str] | None = None, corners=CI_CORNERS, jobs: int | None = None,
@@ -147,6 +163,7 @@ def generate(names: list[str] | None = None, corners=CI_CORNERS, jobs: int | Non
                                  "count": len(read_devices(built[c.name][1])),
                                  "kit_count": len(read_devices(kit_pex))})
             kitcompare.report(entries, kit_report(root))
+            _lab_report(all_cells, built, results, root)
     _timing(seconds, results, time.time() - t0, jobs)
     bad = {n: e for n, e in errors.items() if e}
     log(f"views of {len(names) - len(bad)}/{len(names)} cells written in {time.time() - t0:.1f} s"

@@ -38,7 +38,10 @@ def _inside(p):
 def _deny(why):
     sys.stderr.write("{SANDBOX_TAG} " + why + "\\n"); sys.stderr.flush(); os._exit(97)
 import site
-_readable = [_home] + [os.path.realpath(p) for p in {{sys.prefix, sys.base_prefix, *site.getsitepackages()}}]
+import klayout.db as _kdb
+# klayout may sit in a site folder of its own (a .pth entry), so its package folder is readable too
+_readable = [_home, os.path.realpath(os.path.dirname(_kdb.__file__))] + [
+    os.path.realpath(p) for p in {{sys.prefix, sys.base_prefix, *site.getsitepackages()}}]
 def _may_read(p):
     try:
         q = os.path.realpath(os.fspath(p))
@@ -58,7 +61,6 @@ def _hook(event, args):
     elif event in ("socket.connect", "socket.bind"):
         _deny("tried to use the network")
 sys.addaudithook(_hook)
-import klayout.db as _kdb
 def _guarded(cls, method, what):
     original = getattr(cls, method)
     def checked(self, path, *a):

@@ -79,4 +79,5 @@ VIEWS = {
 # Grader rubric limits that are not design rules.
 GRADE = {
     "nodecap_limit": 1.5,   # lab 2: internal-node capacitance at most 1.5 x the reference's
+    "budget_s": 20.0,       # one lab-1 submission, every check at tt and ss, on one core
 }

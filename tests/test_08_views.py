@@ -250,3 +250,18 @@ def test_kit_comparison_has_every_lab1_cell():
         rows = [l for l in text.splitlines() if l.startswith(f"| {name} | {kit} |")]
         assert len(rows) >= 5, f"{name}: {len(rows)} rows in {kit_report()}"
         assert all(re.search(r"\| [\d.e+-]+ \| [\d.e+-]+ \| [\d.e+-]+ \|$", r) for r in rows), rows
+
+
+def test_model_section_includes_the_kit_files_of_that_section_only():
+    """The decks include one section of the kit's model library directly (ngspice's .lib reads
+    every section first); each corner's own FET parameters, files that exist, no other corner."""
+    from obranch.flow.common import ToolError, model_section
+    for corner in ("tt", "ss", "ff"):
+        text = model_section(corner)
+        files = [Path(l.split('"')[1]) for l in text.splitlines() if l.startswith(".include")]
+        assert files and all(f.is_file() for f in files)
+        assert any(f.name == f"parameters_fet_{corner}.spice" for f in files)
+        assert not any(f.name.startswith("parameters_fet_") and f.name != f"parameters_fet_{corner}.spice"
+                       for f in files)
+    with pytest.raises(ToolError, match="no section 'zz'"):
+        model_section("zz")

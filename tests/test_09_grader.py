@@ -11,6 +11,7 @@ import xml.etree.ElementTree as ET
 import pytest
 
 from obranch import grade
+from obranch.corners import GRADE
 from obranch.flow.common import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -27,6 +28,8 @@ def test_reference_passes_every_check_with_ratios_of_one(verified, tmp_path):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     summary = json.loads((tmp_path / "report.json").read_text())
     assert summary["passed"] and summary["cell"] == "inv_1"
+    print(f"grading inv_1: {summary['seconds']} s")
+    assert summary["seconds"] < GRADE["budget_s"], f"{summary['seconds']} s"
     assert {"script", "literals", "template", "magic_drc", "klayout_drc", "lvs", "devices",
             "function_tt", "function_ss", "branches"} <= set(_by_name(summary))
     # the same layout, measured the same way, is the reference to within its own run

@@ -41,7 +41,7 @@ from liberty.boolean_functions import parse_boolean_function
 
 from .. import stimulus
 from ..corners import CHAR, CORNERS, FF, NS
-from .common import SPICE_LIB, ToolError, run
+from .common import ToolError, model_section, run
 from .spice import subckt_pins
 
 FET = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet_01v8\S*\s+(.*)$",
@@ -317,7 +317,7 @@ def deck(netlist: Path, subckt: str, ports: dict[str, str], inputs: list[str], o
 
     def held(si: int, li: int) -> float:
         return periods[si, li]
-    lines = [f"* characterisation of {subckt} at {corner}", f'.lib "{SPICE_LIB}" {section}',
+    lines = [f"* characterisation of {subckt} at {corner}", model_section(section),
              f".temp {temp}", f".option method=gear reltol={CHAR['reltol']} trtol={CHAR['trtol']} noinit",
              f".include {netlist.resolve()}",
              _instance(subckt, subckt_pins(netlist, subckt), ports),

@@ -19,6 +19,28 @@ SPICE_LIB = TECH / "combined" / "sky130.lib.spice"
 KIT_HD = PDK / "libs.ref" / "sky130_fd_sc_hd"
 
 
+def model_section(section: str, lib: Path = SPICE_LIB) -> str:
+    """The lines of one section of the kit's model library, its includes made absolute.
+
+    ngspice's `.lib FILE SECTION` reads every section's includes before it picks one (about 7 s
+    for sky130.lib.spice); the same section's own lines, included directly, load in a fraction
+    of a second and give the same models."""
+    lines, inside = [], False
+    for line in lib.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif words[:2] == [".endl", section]:
+            return "\n".join(lines) + "\n"
+        elif inside and words[:1] == [".include"]:
+            lines.append(f'.include "{(lib.parent / words[1].strip(chr(34))).resolve()}"')
+        elif inside and words[:1] == [".lib"]:
+            lines.append(model_section(words[2], (lib.parent / words[1].strip(chr(34))).resolve()))
+        elif inside:
+            lines.append(line)
+    raise ToolError(f"{lib} has no section {section!r}")
+
+
 @dataclass
 class Finding:
     """One thing a tool reported: a rule (or category), a sentence, and where (um box) if known."""

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from ..corners import CORNERS, FF, FUNCTION, NS, PS
-from .common import SPICE_LIB, Check, Finding, ToolError, run, timed
+from .common import Check, Finding, ToolError, model_section, run, timed
 
 
 def subckt_pins(netlist: Path, name: str) -> list[str]:
@@ -18,7 +18,7 @@ def subckt_pins(netlist: Path, name: str) -> list[str]:
 
 def header(corner: str) -> str:
     section, vdd, temp = CORNERS[corner]
-    return (f'.lib "{SPICE_LIB}" {section}\n.temp {temp}\n.param vsupply={vdd}\n'
+    return (model_section(section) + f'.temp {temp}\n.param vsupply={vdd}\n'
             f".option method=gear reltol=1e-4\n")
 
 

@@ -161,7 +161,9 @@ def generate(names: list[str] | None = None, corners=CI_CORNERS, jobs: int | Non
                                  "kit_area": kit_area, "ours": results["cell", c.name, "tt"],
                                  "theirs": res, "outputs": outputs,
                                  "count": len(read_devices(built[c.name][1])),
-                                 "kit_count": len(read_devices(kit_pex))})
+                                 "kit_count": len(read_devices(kit_pex)),
+                                 "models": {d["model"] for d in read_devices(built[c.name][1])},
+                                 "kit_models": {d["model"] for d in read_devices(kit_pex)}})
             kitcompare.report(entries, kit_report(root))
             _lab_report(all_cells, built, results, root)
     _timing(seconds, results, time.time() - t0, jobs)

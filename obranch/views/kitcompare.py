@@ -154,6 +154,15 @@ def report(entries: list[dict], path: Path) -> Path:
               "output edge each cell really makes), and a non-inverting use of the obranch cell would",
               "add an inverter stage that the numbers above do not include:", ""]
         L += [f"- {c} `{o}` = NOT {kit} `{k}`" for c, kit, o, k in inverted]
+    # the kit's PMOS is the high-Vt pfet_01v8_hvt, obranch's the plain pfet_01v8 (the project's
+    # device rule): that, not the layout, sets most of the leakage ratio
+    other = {(e["kit"], m) for e in entries if "kit_models" in e for m in e["kit_models"] - e["models"]}
+    if other:
+        L += ["", "Devices: the kit cells use models that obranch cells do not (obranch draws only",
+              "nfet_01v8 and pfet_01v8, as the project's device rule says). A high-Vt PMOS leaks far",
+              "less and switches a little slower, so the leakage ratios above mostly measure the",
+              "device choice, not the layout:", ""]
+        L += [f"- {kit}: `{m}`" for kit, m in sorted(other)]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path

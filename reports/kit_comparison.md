@@ -76,3 +76,15 @@ add an inverter stage that the numbers above do not include:
 
 - maj3i_bbl `Y` = NOT sky130_fd_sc_hd__maj3_1 `X`
 - maj3i_mirror `Y` = NOT sky130_fd_sc_hd__maj3_1 `X`
+
+Devices: the kit cells use models that obranch cells do not (obranch draws only
+nfet_01v8 and pfet_01v8, as the project's device rule says). A high-Vt PMOS leaks far
+less and switches a little slower, so the leakage ratios above mostly measure the
+device choice, not the layout:
+
+- sky130_fd_sc_hd__ha_1: `sky130_fd_pr__pfet_01v8_hvt`
+- sky130_fd_sc_hd__inv_1: `sky130_fd_pr__pfet_01v8_hvt`
+- sky130_fd_sc_hd__inv_4: `sky130_fd_pr__pfet_01v8_hvt`
+- sky130_fd_sc_hd__maj3_1: `sky130_fd_pr__pfet_01v8_hvt`
+- sky130_fd_sc_hd__nand2_1: `sky130_fd_pr__pfet_01v8_hvt`
+- sky130_fd_sc_hd__nor3_1: `sky130_fd_pr__pfet_01v8_hvt`

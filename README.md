@@ -46,6 +46,11 @@ before simulation (Magic writes its capacitors in a varying order), so the files
 | datasheet | `cells/<cell>/datasheet.md` (+ `build/views/<cell>/<cell>.png`) | `obranch/views/datasheet.py` |
 | kit comparison | `reports/kit_comparison.md` | `obranch/views/kitcompare.py`: the kit cell cut from the kit GDS, extracted by the same Magic deck, measured by the same bench in the same run |
 
+Models: every ngspice deck includes the kit's `libs.tech/combined/sky130.lib.spice` section of its
+corner (tt, ss, ff) line for line, its `.include`s made absolute (`obranch.flow.common.model_section`):
+ngspice's `.lib FILE SECTION` reads every section before picking one (7 s a session here), the
+section's own lines load in 0.2 s and give the same models (the committed views did not change).
+
 Energy convention: a transition's energy is what the supply delivers from just before its input
 edge to just before the next edge.  Liberty internal energy = that minus C_load V^2 for an output
 rise, all of it for a fall; tools add 1/2 C V^2 per toggle as switching energy.

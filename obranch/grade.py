@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import time
 import traceback
 import xml.etree.ElementTree as ET
@@ -184,7 +185,9 @@ def grade_folder(lab: int, folder: Path, out: Path | None = None, jobs: int | No
                  log=print) -> list[dict]:
     """Grade every *.py in folder (one per student) on all cores; write summary.md there."""
     out = out or BUILD / "grade" / f"lab{lab}"
-    subs = sorted(Path(folder).glob("*.py"))
+    # natural order, so student2 comes before student10
+    subs = sorted(Path(folder).glob("*.py"),
+                  key=lambda p: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", p.name)])
     if not subs:
         raise ValueError(f"{folder}: no submissions (*.py)")
     jobs = jobs or len(os.sched_getaffinity(0))

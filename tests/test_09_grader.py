@@ -109,6 +109,7 @@ def test_lab4_c0_and_ci_swapped_fails_lvs(verified, tmp_path):
     checks = _by_name(summary)
     assert summary["cell"] == "csc0" and not summary["passed"]
     assert checks["lvs"]["passed"] is False
+    assert "layout pin CI is wired where the schematic has C0" in checks["lvs"]["detail"]
     assert checks["function_tt"]["passed"] is None  # not run on a layout that is not the schematic
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from .common import NETGEN_SETUP, Check, Finding, ToolError, run, timed
@@ -31,21 +32,40 @@ def read_result(report: Path, js: Path, name: str = "lvs", physical: bool = Fals
     unique = "Circuits match uniquely." in text
     if physical and "has no elements" in text:
         unique = True
-    pins_ok = "Cell pin lists are equivalent." in text
+    # "equivalent" is also printed for the device black boxes: the top cell's own verdict is a
+    # pin table with no **Mismatch** and no failed pin matching
+    swapped = _pin_mismatches(text)
+    pins_ok = ("Cell pin lists are equivalent." in text and not swapped
+               and "failed pin matching" not in text)
     if not unique:
         if "do not match" in text:
             findings.append(Finding("lvs.netlist", "the layout's netlist differs from the schematic"))
         else:
             findings.append(Finding("lvs.match", "netgen did not report a unique match"))
     if not pins_ok:
-        findings.append(Finding("lvs.pins", "the cell's pins differ from the schematic's "
-                                            "(a pin missing, unconnected or merged)"))
+        findings.append(Finding("lvs.pins", "the cell's pins differ from the schematic's " + (
+            "(" + ", ".join(f"layout pin {a} is wired where the schematic has {b}" for a, b in swapped) + ")"
+            if swapped else "(a pin missing, unconnected or merged)")))
+    final = re.search(r"^Final result:\s*(.*)$", text, re.M)
+    if not (unique and pins_ok) and final:
+        findings.append(Finding("lvs.result", "netgen: " + final.group(1).strip()))
     summary = _summary(js)
     if summary:
         findings.append(Finding("lvs.summary", summary))
     ok = unique and pins_ok
     detail = "unique match, pins equal" if ok else "; ".join(f.text for f in findings)
     return Check(name, ok, detail, findings, str(report))
+
+
+def _pin_mismatches(text: str) -> list[tuple[str, str]]:
+    """(layout pin, schematic pin) pairs netgen marks **Mismatch** in its pin table."""
+    pairs = []
+    for line in text.splitlines():
+        if "**Mismatch**" in line and "|" in line:
+            left, right = (side.replace("**Mismatch**", "").strip() for side in line.split("|", 1))
+            if left and right and (left, right) not in pairs:
+                pairs.append((left, right))
+    return pairs
 
 
 def _summary(js: Path) -> str:

@@ -17,7 +17,7 @@ NAND and NOR are the elementary cases: one branch on one side, one branch per in
 | inv_1 | Y = !A | 1 branch of 1 | 1 branch of 1 | 0.63 / 1.05 |
 | inv_4 | Y = !A | 4 branches of 1 | 4 branches of 1 | 0.63 / 1.05 each |
 | nand2 | Y = !(A & B) | 1 branch of 2 (A at vss, B at Y) | 2 branches of 1 | 0.63 / 1.05 |
-| nor3 | Y = !(A / B / C) | 3 branches of 1 | 1 branch of 3 (A at vdd, C at Y) | 0.63 / 1.05 |
+| nor3 | Y = !(A \| B \| C) | 3 branches of 1 | 1 branch of 3 (A at vdd, C at Y) | 0.63 / 1.05 |
 
 ## You write
 One Python script that imports only `klayout.db` and `rules` (and `math` if you like), draws one

@@ -32,10 +32,9 @@ def model_section(section: str, lib: Path = SPICE_LIB) -> str:
             inside = True
         elif words[:2] == [".endl", section]:
             return "\n".join(lines) + "\n"
-        elif inside and words[:1] == [".include"]:
-            lines.append(f'.include "{(lib.parent / words[1].strip(chr(34))).resolve()}"')
-        elif inside and words[:1] == [".lib"]:
-            lines.append(model_section(words[2], (lib.parent / words[1].strip(chr(34))).resolve()))
+        elif inside and words[:1] in ([".include"], [".lib"]):
+            path = (lib.parent / words[1].strip('"')).resolve()
+            lines.append(f'.include "{path}"' if words[0] == ".include" else model_section(words[2], path))
         elif inside:
             lines.append(line)
     raise ToolError(f"{lib} has no section {section!r}")

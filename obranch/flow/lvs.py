@@ -46,13 +46,13 @@ def read_result(report: Path, js: Path, name: str = "lvs", physical: bool = Fals
         findings.append(Finding("lvs.pins", "the cell's pins differ from the schematic's " + (
             "(" + ", ".join(f"layout pin {a} is wired where the schematic has {b}" for a, b in swapped) + ")"
             if swapped else "(a pin missing, unconnected or merged)")))
+    ok = unique and pins_ok
     final = re.search(r"^Final result:\s*(.*)$", text, re.M)
-    if not (unique and pins_ok) and final:
+    if not ok and final:
         findings.append(Finding("lvs.result", "netgen: " + final.group(1).strip()))
     summary = _summary(js)
     if summary:
         findings.append(Finding("lvs.summary", summary))
-    ok = unique and pins_ok
     detail = "unique match, pins equal" if ok else "; ".join(f.text for f in findings)
     return Check(name, ok, detail, findings, str(report))
 
